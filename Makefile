@@ -1,0 +1,67 @@
+# junctionquad central cells
+
+CELLS := QREF QTERM
+PYTHON ?= python3
+SIGNOFF ?= signoff
+KIT := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
+export PDK := ihp-sg13g2
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LEFS := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LAYOUT_LIB := quad/layout.py quad/kitlef.py
+
+.PHONY: all netlists layouts lefs extracted tables check test signoff pending update-lef clean
+.SECONDEXPANSION:
+
+all: netlists layouts lefs extracted tables
+
+netlists: $(NETLISTS)
+layouts: $(LAYOUTS)
+lefs: $(LEFS)
+extracted: $(EXTRACTED)
+
+# Netlist with the kit's xschemrc. xschem quits without a netlist when HOME has no .xschem folder
+build/netlist/%.spice: cells/$$*/$$*.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) -N $(@F) $<
+	@grep -qi '^\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+build/gds/%.gds: cells/$$*/layout.py $(LAYOUT_LIB)
+	@mkdir -p $(@D)
+	@rm -f $@
+	klayout -zz -r $< -rd out=$@
+	@test -s $@ || { echo "$< wrote no $@ (KLayout hides a script's exit status)"; exit 1; }
+
+build/lef/%.lef: build/gds/%.gds quad/lefwriter.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m quad.lefwriter $< $* $@
+
+$(EXTRACTED) &: $(NETLISTS) $(LAYOUTS) signoff/central.toml
+	$(SIGNOFF) extract signoff/central.toml $(CELLS)
+
+# Bench tables at every corner, left in spec/table.md and spec/values.csv
+tables: $(NETLISTS) $(LAYOUTS) $(LEFS)
+	$(SIGNOFF) run signoff/central.toml --only spec
+
+update-lef: $(LEFS)
+	cp $(LEFS) lef/
+
+test: $(NETLISTS) $(LAYOUTS) $(LEFS) $(EXTRACTED)
+	$(PYTHON) -m pytest tests -q
+
+signoff: $(NETLISTS) $(LAYOUTS) $(LEFS)
+	$(SIGNOFF) run signoff/central.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+check: test
+	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,154 @@
+Design review
+=============
+
+The plan of the interface was checked for three kinds of failure: ordinary operation, limits and mode changes, and the budgets. The table below keeps every finding of that review, numbered R1 to R14 as in "Design review of the architecture", together with the fix and the test or run that covers it. No requirement or limit was eased to close a finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 26 26 26
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1. DC current through the analog pad
+     - serious
+     - A parallel termination at the receiver sends the line's DC current through both pads. The pad net of sg13g2_IOPadAnalog crosses the ring only on about 5.8 um of Metal2, which carries about 11 mA.
+     - QTERM is a series termination at the transmitting pad and the receiver is high impedance. Only the charging current of each edge passes a pad.
+     - the qterm bench (zout_ohm, QTERM at the transmitting pad, receiver unterminated); the DC pad current check comes with the loop bench (issue on QARRAY and the loop), listed in signoff/pending.
+   * - R2. No core-side path for the 3.3 V supply
+     - serious
+     - The kit's IOVDD pads feed only the pad ring. A separate VCC that comes up before IOVDD drives the follower's current into the pad's ESD diodes.
+     - VCC is IOVDD itself. The new cell QTAP carries it on TopMetal2 from the ring to the core edge, where that layer is free.
+     - QTAP cell, with its issue (group margin, QTAP, current density); listed in signoff/pending.
+   * - R3. Follower current density
+     - serious
+     - Followers ran at several times the planned density. Binary 0 sat too close to VR05, and QREF's replicas and QENC2 both went over their current budgets.
+     - Every follower that is compared with a QREF reference runs at one density, JF. Binary levels are defined as VR05 ± ΔV/2, and QENC2's 12 mA includes the constant pull-down.
+     - the headroom bench for the QTERM follower fixture (ic_emitter_max_ma); binary levels by dec_dc with QDEC2 (listed in signoff/pending); QREF's replica followers at JF in the qref bench.
+   * - R4. Step at the pad too small at ss
+     - serious
+     - The follower's VBE moved with each level into the termination and base current loaded RL. At ss the step at the pad fell below the 0.17 V limit.
+     - The follower's current is constant and the step is defined at the pad. Every hand check of the step uses I RL times the follower's measured gain.
+     - enc_dc with QENC2 and the step cross-check test (listed in signoff/pending).
+   * - R5. Vce limit at the top of the supply range
+     - serious
+     - At the top of the supply range the simple current source under the weighted switches went over the 1.5 V Vce limit, and no corner looked at high VCC.
+     - The weighted switches and the VR25 comparator use split tails. The ff corner binds the device limits, and 3.6 V at 125 °C is later work.
+     - the headroom bench at the ff corner (3.6 V, -40 C) for QREF and the QTERM follower fixture; QENC2 and QDEC2 split tails with their issues (listed in signoff/pending).
+   * - R6. Rail drop across a group of eight links
+     - serious
+     - A narrow rail fed at the centre left the farthest cell well off QREF. A shared tail bias also made that cell's tails weak, which shrank its step and its margins.
+     - Each cell regenerates its own bias against its own VEE from a reference current, and VCC runs on TopMetal2 over TopMetal1 for under 10 mV of drop. Both ends of a link must share one VCC, and the loop also runs with 25 mV between them.
+     - per-cell bias regenerated from QREF's sixteen reference currents IREF0 to IREF15 (each with its own line through every cell at the row's heights); the group bench and the supply-offset loop come later (listed in signoff/pending).
+   * - R7. ngspice transmission lines beside the pad netlist
+     - serious
+     - With ngspice's line elements the receiving pad started far from its level and rang for nanoseconds. The first symbols failed at every rate, whatever the design.
+     - The board trace is a ladder of 40 LC sections, and the loop bench fails when the two pads differ by more than 10 mV at time zero.
+     - the loop bench's LC ladder (listed in signoff/pending).
+   * - R8. Shared rails missing each other in the array
+     - serious
+     - A cell standing on the 30 um QTERM and a cell starting at the pad edge put rails of equal local height 30 um apart, so LVS of QARRAY would find them open.
+     - Rail heights are measured from the pad edge of the row, and QTERM stands under QENC2.
+     - row heights measured from the pad edge of the row, set once in quad/layout.py and used by every layout script; QARRAY's LVS (listed in signoff/pending).
+   * - R9. Rate rule reporting the first failing rate
+     - minor
+     - With every rung up to 4 Gbaud passing and 5 Gbaud failing, the old wording reported 5 Gbaud.
+     - The reported rate is the highest that passes together with every rate below it, and a test has a failing top rung.
+     - the rate search and its tests (listed in signoff/pending).
+   * - R10. Current sources at unequal density
+     - minor
+     - A 2 I source drawn as one emitter with half the emitter resistance gave well under 2 I, which shrank the step from q = 1 to q = 2.
+     - Every current source is drawn at one density, with Nx in proportion to its current.
+     - QREF's replica sources drawn at one density (emitter counts 1, 3, 5), checked by the qref bench's reference spacing and the test tests/test_qref_spacing.py.
+   * - R11. Base current moving the references
+     - minor
+     - The base current of sixteen cells on a simple follower driver moved VR25 by more than the 5 mV allowed.
+     - References and bias lines are buffered with feedback.
+     - the qref bench's ref_shift_max_mv with sixteen cells' base current as load.
+   * - R12. Line shorted to VEE
+     - minor
+     - The decoder's base-emitter junctions are reverse biased beyond BVEBO (1.0 V minimum), and the encoder's follower drives the short through QTERM alone.
+     - The datasheet states the pin's absolute range. QTERM alone cannot hold the follower's short-circuit current (second review, case 4), so the limit moves into QENC2's follower.
+     - the pad's absolute range, with QDEC2 and QENC2 (listed in signoff/pending).
+   * - R13. Loop deck not built from QARRAY
+     - minor
+     - The loop named QARRAY, but its deck held four separate cell extractions, so the wiring between the cells was never simulated.
+     - The loop is simulated on QARRAY's own extraction.
+     - the loop bench on QARRAY's extraction (listed in signoff/pending).
+   * - R14. Electromigration in the termination
+     - minor
+     - The receiver's VEE-side termination resistor and its contacts carried more than rppd's 1.2 mA/um and 0.3 mA a contact.
+     - The parallel termination is gone (R1). Sign-off does not check current density, so the project's own check covers the follower, its pull-down, QTERM and the rails.
+     - the project's current-density check (listed in signoff/pending); QTERM's resistor is drawn 16 um wide for the edge current.
+
+Cases from the second review
+----------------------------
+
+These cases were found by reading the fixed plan and the specification against each other. None of them is closed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 52
+
+   * - Case
+     - Status
+     - What is done
+   * - 1\. Abutted copies of one cell are identical, so lines that run straight across cannot give each copy a reference current of its own.
+     - not built yet
+     - QREF drives sixteen separate lines, IREF0 to IREF15, at fixed row heights through every cell. The array script will place a via that connects each QENC2 and QDEC2 instance to its own line. LVS and the group bench on an array with two cells of each kind are listed in signoff/pending.
+   * - 2\. When eight links switch together, the line current in the VCC bond wire bounces the supply by more than the level margin.
+     - not built yet
+     - QREF decouples each reference to VCC with cap_cmim, so the references follow VCC. The supply and ground bond wires and eight links switching together go into the loop bench, listed in signoff/pending.
+   * - 3\. A link between two chips on one board supply leaves no margin for the temperature difference between them.
+     - not built yet
+     - Listed in signoff/pending: two QARRAY copies, each with its own VCC and temperature, and a stated temperature difference in the datasheet.
+   * - 4\. QTERM cannot keep the follower's short-circuit current under the emitter limit.
+     - still open, listed
+     - QTERM's resistance is fixed by the 50 Ohm match at about 41 Ohm, so the short-circuit current must be limited in QENC2's follower. The short-circuit check at 3.6 V with the pad at 0 V is listed in signoff/pending.
+   * - 5\. A single QTAP cannot feed a full group within the 10 mV VCC drop.
+     - not built yet
+     - The row carries VCC on TopMetal2 over TopMetal1 in two bands (17 to 29 um and 71 to 99 um from the pad edge, 40 um in all) and VEE in two TopMetal1 bands. A QTAP at each end of a full group, and the drop it gives, come with QTAP and are listed in signoff/pending.
+
+Row heights
+-----------
+
+Every cell takes its shared lines from one row plan, set in quad/layout.py. Heights are in um from the pad edge of the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 34 36
+
+   * - Line
+     - Layer
+     - Height (um)
+   * - VEE, lower band
+     - TopMetal1
+     - 1.0 to 13.0
+   * - VCC, lower band
+     - TopMetal2 over TopMetal1
+     - 17.0 to 29.0
+   * - Top edge of QTERM
+     -
+     - 30.0
+   * - VEE, upper band
+     - TopMetal1
+     - 31.0 to 45.0
+   * - IREF0 to IREF15
+     - Metal4, 0.4 um wide
+     - centres at 47.5 + 0.9 n, for IREFn
+   * - VR05
+     - Metal5
+     - 62.0 to 64.0
+   * - VR15
+     - Metal5
+     - 64.6 to 66.6
+   * - VR25
+     - Metal5
+     - 67.2 to 69.2
+   * - VCC, upper band
+     - TopMetal2 over TopMetal1
+     - 71.0 to 99.0
+
+QTERM carries only the lower band. QENC2 stands on QTERM, so every height above is 30 um lower in QENC2's own coordinates.

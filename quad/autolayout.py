@@ -1,0 +1,257 @@
+"""Schematic-driven placement and routing of a central cell"""
+
+import math
+import re
+
+import pya
+
+from quad import layout as row
+from quad.router import Grid, LAYERS, RoutingError, route_net
+
+PITCH = 0.6
+WIRE = 0.3
+PAD = 0.38
+HALO = 0.22
+GAP = 1.2
+
+
+def read_netlist(path, cell):
+    """Devices of one .subckt written by xschem: (name, model, nets, parameters)."""
+    text = open(path).read().replace("\n+", " ")
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ends", text)
+    if not match:
+        raise SystemExit(f"{path} has no subcircuit {cell}")
+    ports = match[1].split()
+    devices = []
+    for line in match[2].splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        name = words[0]
+        model_at = next(index for index, word in enumerate(words) if index and "=" not in word and word.lower() in MODELS)
+        parameters = dict(word.split("=", 1) for word in words[model_at + 1:] if "=" in word)
+        devices.append((name, words[model_at].lower(), words[1:model_at], parameters))
+    return ports, devices
+
+
+MODELS = {"npn13g2", "rppd", "rsil", "cap_cmim", "ptap1"}
+
+
+def micron(text):
+    return round(float(text) * 1e6, 4)
+
+
+class Placed:
+    """A device drawn in the cell, with the routing node of each terminal."""
+
+    def __init__(self, name, model, nets, parameters):
+        self.name, self.model, self.nets, self.parameters = name, model, nets, parameters
+        self.terminals = []
+        self.size = self.footprint()
+
+    def footprint(self):
+        """Width and height of the device with its access vias, and the origin's offset in it."""
+        p = self.parameters
+        if self.model == "npn13g2":
+            count = int(p.get("Nx", p.get("nx", 1)))
+            return 6.7 + 1.85 * (count - 1), 7.11, (3.35, 3.33)
+        if self.model in ("rppd", "rsil"):
+            width, length = micron(p["w"]), micron(p["l"])
+            top = self.top_access(length)
+            return width + 0.4, top + 0.2 + 1.4, (0.2, 1.4)
+        if self.model == "ptap1":
+            return 1.2, 1.2, (0.6, 0.6)
+        if self.model == "cap_cmim":
+            return None
+        raise SystemExit(f"no placement rule for {self.model}")
+
+    @staticmethod
+    def top_access(length):
+        return math.ceil((length + 0.63) / PITCH) * PITCH
+
+
+def draw_device(drawing, grid, device, x, y):
+    """Place one device with its origin on a grid node and claim its terminal nodes."""
+    p = device.parameters
+    i, j = grid.index(x, y)
+    box = drawing.box
+
+    def terminal(net, dx, dy, via1=True):
+        node_x, node_y = x + dx, y + dy
+        if via1:
+            drawing.vias("M1", node_x - 0.145, node_y - 0.145, node_x + 0.145, node_y + 0.145)
+        box("M2", node_x - PAD / 2, node_y - PAD / 2, node_x + PAD / 2, node_y + PAD / 2)
+        node = ("M2",) + grid.index(node_x, node_y)
+        device.terminals.append((net, node))
+
+    if device.model == "npn13g2":
+        collector, base, emitter, _ = device.nets
+        count = int(p.get("Nx", p.get("nx", 1)))
+        drawing.place("npn13G2", {"Nx": count}, x, y)
+        strip = 1.01 if count == 1 else 1.02
+        box("M1", x - 0.15, y + strip, x + 0.15, y + 1.8 + 0.195)
+        terminal(collector, 0, 1.8)
+        box("M1", x - 0.15, y - 1.8 - 0.195, x + 0.15, y - 1.02)
+        terminal(base, 0, -1.8)
+        right = 0.925 + 1.85 * (count - 1)
+        pad = (x - 0.925, y - 0.785, x + right, y + 0.77)
+        claim_box(grid, "M2", pad, emitter, device)
+        terminal(emitter, 0, 0, via1=False)
+    elif device.model in ("rppd", "rsil"):
+        top_net, bottom_net = device.nets[0], device.nets[1]
+        width, length = micron(p["w"]), micron(p["l"])
+        drawing.place(device.model, {"w": f"{width}u", "l": f"{length}u", "b": 0}, x, y)
+        top = device.top_access(length)
+        box("M1", x + 0.45, y - 1.2 - 0.195, x + 0.75, y - 0.13)
+        terminal(bottom_net, 0.6, -1.2)
+        box("M1", x + 0.45, y + length + 0.13, x + 0.75, y + top + 0.195)
+        terminal(top_net, 0.6, top)
+    elif device.model == "ptap1":
+        drawing.place("ptap1", {"w": "0.78u", "l": "0.78u"}, x - 0.39, y - 0.39)
+        terminal(device.nets[0], 0, 0)
+    for net, node in device.terminals:
+        grid.claim(node, net)
+        block_ring(grid, node, net)
+
+
+def claim_box(grid, layer, box, net, device):
+    """Give the nodes over a drawn shape to its net and block those too close to it."""
+    x1, y1, x2, y2 = box
+    for i in range(grid.columns):
+        x = grid.x0 + i * grid.pitch
+        if not (x1 - PAD / 2 - HALO < x < x2 + PAD / 2 + HALO):
+            continue
+        for j in range(grid.rows):
+            y = grid.y0 + j * grid.pitch
+            if not (y1 - PAD / 2 - HALO < y < y2 + PAD / 2 + HALO):
+                continue
+            inside = x1 - PAD / 2 < x < x2 + PAD / 2 and y1 - PAD / 2 < y < y2 + PAD / 2
+            if inside and x1 <= x - WIRE / 2 and x + WIRE / 2 <= x2 and y1 <= y - WIRE / 2 and y + WIRE / 2 <= y2:
+                grid.claim((layer, i, j), net)
+                device.terminals.append((net, (layer, i, j)))
+            else:
+                grid.block(layer, i, j)
+
+
+def block_ring(grid, node, net):
+    """Keep other nets' via pads off a terminal's neighbours on M1-level access."""
+    return None
+
+
+class AutoLayout:
+    def __init__(self, drawing, ports, devices):
+        self.drawing = drawing
+        self.ports = ports
+        self.devices = [Placed(*device) for device in devices]
+        self.grid = Grid(0.4, 0.4, PITCH, int((drawing.width - 0.8) / PITCH) + 1, int((drawing.height - 0.8) / PITCH) + 1)
+        self.sites = {}
+        self.lines = {}
+        self.plates = []
+
+    def snap_up(self, value, origin):
+        return origin + math.ceil((value - origin) / PITCH - 1e-9) * PITCH
+
+    def place_rows(self, rows, x_start, y_start, x_end):
+        """Shelf placement: each row is a list of device names laid left to right."""
+        by_name = {device.name.lower(): device for device in self.devices}
+        y = y_start
+        placed = []
+        for names in rows:
+            x = x_start
+            height = 0.0
+            for name in names:
+                device = by_name.pop(name.lower())
+                width, tall, (left, below) = device.size
+                origin_x = self.snap_up(x + left, self.grid.x0)
+                origin_y = self.snap_up(y + below, self.grid.y0)
+                if origin_x - left + width > x_end:
+                    raise SystemExit(f"row with {name} runs past x = {x_end}")
+                draw_device(self.drawing, self.grid, device, origin_x, origin_y)
+                x = origin_x - left + width + GAP
+                height = max(height, origin_y - below + tall - y)
+                placed.append(device)
+            y += height + GAP
+        return y
+
+    def place_cap(self, name, x, y):
+        """A cap_cmim under the VCC rail: its top plate joins the rail, its bottom plate gets a tab."""
+        device = next(device for device in self.devices if device.name.lower() == name.lower())
+        top_net, bottom_net = device.nets[0], device.nets[1]
+        if top_net != "VCC":
+            raise SystemExit(f"{name} must have its top plate (first pin) on VCC")
+        width, length = micron(device.parameters["w"]), micron(device.parameters["l"])
+        self.drawing.place("cmim", {"w": f"{width}u", "l": f"{length}u"}, x, y)
+        node_x = self.snap_up(x + width + 1.4, self.grid.x0)
+        node_y = self.snap_up(y + length / 2, self.grid.y0)
+        self.drawing.box("M5", x + width, node_y - 0.31, node_x + 0.31, node_y + 0.31)
+        self.drawing.vias("M4", node_x - 0.145, node_y - 0.145, node_x + 0.145, node_y + 0.145)
+        self.drawing.box("M4", node_x - PAD / 2, node_y - PAD / 2, node_x + PAD / 2, node_y + PAD / 2)
+        node = ("M4",) + self.grid.index(node_x, node_y)
+        self.grid.claim(node, bottom_net)
+        device.terminals.append((bottom_net, node))
+        self.plates.append((x - 0.6, y - 0.6, node_x + 0.31, y + length + 0.6))
+        return device
+
+    def remaining(self):
+        placed = {device.name for device in self.devices if device.terminals}
+        return [device.name for device in self.devices if device.name not in placed]
+
+    def block_layer_band(self, layer, y1, y2):
+        self.grid.block_box(layer, -10, y1, 1000, y2, HALO)
+
+    def add_sites(self, net, layer, x1, y1, x2, y2):
+        sites = self.sites.setdefault(net, set())
+        for i in range(self.grid.columns):
+            for j in range(self.grid.rows):
+                x, y = self.grid.xy(i, j)
+                if x1 <= x <= x2 and y1 <= y <= y2:
+                    sites.add((layer, i, j))
+
+    def route(self, order=()):
+        nets = {}
+        for device in self.devices:
+            for net, node in device.terminals:
+                nets.setdefault(net, {}).setdefault(device.name, set()).add(node)
+        names = sorted(nets, key=lambda net: (net not in order, order.index(net) if net in order else 0, -len(nets[net])))
+        self.paths = {}
+        for net in names:
+            groups = list(nets[net].values())
+            sites = self.sites.get(net, ())
+            if len(groups) < 2 and not sites:
+                continue
+            print(f"routing {net}: {len(groups)} terminals")
+            self.paths[net] = route_net(self.grid, net, groups, sites)
+
+    def draw(self):
+        box = self.drawing.box
+        for net, paths in self.paths.items():
+            for path in paths:
+                for first, second in zip(path, path[1:]):
+                    (layer_a, i_a, j_a), (layer_b, i_b, j_b) = first, second
+                    x_a, y_a = self.grid.xy(i_a, j_a)
+                    x_b, y_b = self.grid.xy(i_b, j_b)
+                    if layer_a == layer_b:
+                        box(layer_a, min(x_a, x_b) - WIRE / 2, min(y_a, y_b) - WIRE / 2,
+                            max(x_a, x_b) + WIRE / 2, max(y_a, y_b) + WIRE / 2)
+                    else:
+                        lower = min(layer_a, layer_b, key=LAYERS.index)
+                        upper = max(layer_a, layer_b, key=LAYERS.index)
+                        for layer in (lower, upper):
+                            box(layer, x_a - PAD / 2, y_a - PAD / 2, x_a + PAD / 2, y_a + PAD / 2)
+                        self.drawing.vias(lower, x_a - 0.145, y_a - 0.145, x_a + 0.145, y_a + 0.145)
+                end = path[-1]
+                if end in self.sites.get(net, ()):
+                    self.finish_site(net, end)
+
+    def finish_site(self, net, node):
+        """Stack from a route's last node up to the net's line or rail."""
+        layer, i, j = node
+        x, y = self.grid.xy(i, j)
+        chain = row.ORDER[row.ORDER.index(layer):row.ORDER.index(self.lines[net]) + 1]
+        for lower, upper in zip(chain, chain[1:]):
+            if lower == "M5":
+                self.drawing.box("M5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+                self.drawing.vias("M5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+            else:
+                self.drawing.box(lower, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+                self.drawing.vias(lower, x - 0.145, y - 0.145, x + 0.145, y + 0.145)

@@ -1,0 +1,246 @@
+"""LEF abstract writer"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+METALS = [
+    ("Metal1", 8),
+    ("Metal2", 10),
+    ("Metal3", 30),
+    ("Metal4", 50),
+    ("Metal5", 67),
+    ("TopMetal1", 126),
+    ("TopMetal2", 134),
+]
+DRAWING = 0
+PIN = 2
+TEXT = 25
+BOUNDARY = (189, 0)
+POWER_NAMES = {"VCC", "VDD"}
+GROUND_NAMES = {"VEE", "VSS"}
+GDS_HEADER = bytes([0x00, 0x06, 0x00, 0x02])
+
+
+class LefError(Exception):
+    pass
+
+
+def find_layer(layout, number, datatype):
+    return layout.find_layer(db.LayerInfo(number, datatype))
+
+
+def load_cell(gds_path, cell_name):
+    path = Path(gds_path)
+    if not path.is_file():
+        raise LefError(f"GDS file {path} does not exist")
+
+    # check the stream header
+    with path.open("rb") as stream:
+        if stream.read(4) != GDS_HEADER:
+            raise LefError(f"{path} is not a GDS file (no GDS header record)")
+
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LefError(f"cannot read {path}: {error}") from None
+
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise LefError(f"cell {cell_name} is not in {path}")
+    return layout, cell
+
+
+def cell_box(layout, cell):
+    box = db.Box()
+    boundary = find_layer(layout, *BOUNDARY)
+    if boundary is not None:
+        box = cell.bbox(boundary)
+    if box.empty():
+        box = cell.bbox()
+    if box.empty():
+        raise LefError(f"cell {cell.name} has no shapes")
+
+    # The abstract is written with ORIGIN 0 0, so a boundary elsewhere would shift every pin.
+    if box.left != 0 or box.bottom != 0:
+        corner = f"({box.left * layout.dbu:.3f}, {box.bottom * layout.dbu:.3f})"
+        raise LefError(f"the boundary of {cell.name} starts at {corner}, not at the origin")
+    return box
+
+
+def find_pins(layout, cell):
+    pins = {}
+    for layer_name, number in METALS:
+        text_layer = find_layer(layout, number, TEXT)
+        if text_layer is None:
+            continue
+        pin_layer = find_layer(layout, number, PIN)
+        pin_polygons = []
+        if pin_layer is not None:
+            pin_polygons = [shape.polygon for shape in cell.shapes(pin_layer).each()
+                            if shape.polygon is not None]
+
+        for shape in cell.shapes(text_layer).each(db.Shapes.STexts):
+            text = shape.text
+            point = db.Point(text.x, text.y)
+            touched = [polygon for polygon in pin_polygons if polygon.inside(point)]
+            if not touched:
+                where = f"({text.x * layout.dbu:.3f}, {text.y * layout.dbu:.3f})"
+                raise LefError(f"label {text.string} on {layer_name} at {where} "
+                               f"has no pin shape on {number}/{PIN} under it")
+            region = pins.setdefault(text.string, {}).setdefault(layer_name, db.Region())
+            for polygon in touched:
+                region.insert(polygon)
+    return pins
+
+
+def find_obstructions(layout, cell, pins):
+    obstructions = {}
+    for layer_name, number in METALS:
+        drawn_layer = find_layer(layout, number, DRAWING)
+        if drawn_layer is None:
+            continue
+        metal = db.Region(cell.begin_shapes_rec(drawn_layer))
+        for layers in pins.values():
+            if layer_name in layers:
+                metal -= layers[layer_name]
+        if not metal.is_empty():
+            obstructions[layer_name] = metal
+    return obstructions
+
+
+def order_pins(pins, ports):
+    if ports is None:
+        return sorted(pins)
+
+    requested = ports.split()
+    repeated = sorted({name for name in requested if requested.count(name) > 1})
+    if repeated:
+        raise LefError(f"--ports names {' '.join(repeated)} more than once")
+    unknown = [name for name in requested if name not in pins]
+    if unknown:
+        raise LefError(f"--ports names {' '.join(unknown)}, which the cell does not label")
+    unlisted = sorted(set(pins) - set(requested))
+    if unlisted:
+        raise LefError(f"pins {' '.join(unlisted)} are labelled but missing from --ports")
+    return requested
+
+
+def pin_use(name):
+    if name.upper() in POWER_NAMES:
+        return "POWER"
+    if name.upper() in GROUND_NAMES:
+        return "GROUND"
+    return "SIGNAL"
+
+
+def microns(value, dbu):
+    return f"{value * dbu:.3f}"
+
+
+def geometry_lines(region, dbu, indent):
+    rectangles = []
+    polygons = []
+    for polygon in region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+        if polygon.is_box():
+            box = polygon.bbox()
+            rectangles.append((box.left, box.bottom, box.right, box.top))
+        else:
+            polygons.append(tuple((point.x, point.y) for point in polygon.each_point_hull()))
+
+    lines = []
+    for rectangle in sorted(rectangles):
+        numbers = " ".join(microns(value, dbu) for value in rectangle)
+        lines.append(f"{indent}RECT {numbers} ;")
+    for points in sorted(polygons):
+        numbers = " ".join(f"{microns(x, dbu)} {microns(y, dbu)}" for x, y in points)
+        lines.append(f"{indent}POLYGON {numbers} ;")
+    return lines
+
+
+def layer_order(layer_name):
+    return [name for name, _ in METALS].index(layer_name)
+
+
+def lef_text(layout, cell, box, pins, pin_order, obstructions):
+    dbu = layout.dbu
+    name = cell.name
+    lines = [
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {name}",
+        "  CLASS BLOCK ;",
+        "  ORIGIN 0.000 0.000 ;",
+        f"  FOREIGN {name} 0.000 0.000 ;",
+        f"  SIZE {microns(box.width(), dbu)} BY {microns(box.height(), dbu)} ;",
+        "  SYMMETRY X Y ;",
+    ]
+
+    # write the pins
+    for pin_name in pin_order:
+        lines += [
+            f"  PIN {pin_name}",
+            "    DIRECTION INOUT ;",
+            f"    USE {pin_use(pin_name)} ;",
+            "    PORT",
+        ]
+        for layer_name in sorted(pins[pin_name], key=layer_order):
+            lines.append(f"      LAYER {layer_name} ;")
+            lines += geometry_lines(pins[pin_name][layer_name], dbu, "        ")
+        lines += ["    END", f"  END {pin_name}"]
+
+    # write the obstructions
+    if obstructions:
+        lines.append("  OBS")
+        for layer_name in sorted(obstructions, key=layer_order):
+            lines.append(f"    LAYER {layer_name} ;")
+            lines += geometry_lines(obstructions[layer_name], dbu, "      ")
+        lines.append("  END")
+
+    lines += [f"END {name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def write_abstract(gds_path, cell_name, out_path, ports=None):
+    print(f"lefwriter: reading {gds_path}")
+    layout, cell = load_cell(gds_path, cell_name)
+    box = cell_box(layout, cell)
+    pins = find_pins(layout, cell)
+    if not pins:
+        raise LefError(f"cell {cell_name} has no pin labels on the metal text layers")
+    pin_order = order_pins(pins, ports)
+    obstructions = find_obstructions(layout, cell, pins)
+    print(f"lefwriter: {cell_name} is {microns(box.width(), layout.dbu)} by "
+          f"{microns(box.height(), layout.dbu)} um with pins {' '.join(pin_order)}")
+    print(f"lefwriter: obstructions on {' '.join(sorted(obstructions, key=layer_order)) or 'no layer'}")
+
+    text = lef_text(layout, cell, box, pins, pin_order, obstructions)
+    Path(out_path).write_text(text, encoding="utf-8", newline="\n")
+    print(f"lefwriter: wrote {out_path}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m quad.lefwriter",
+        description="Write a LEF 5.8 abstract of one cell of a GDS file.")
+    parser.add_argument("gds", help="GDS file")
+    parser.add_argument("cell", help="cell to abstract")
+    parser.add_argument("out", help="LEF file to write")
+    parser.add_argument("--ports", help='pin order, for example "B1 B0 VCC VEE"')
+    args = parser.parse_args(argv)
+
+    try:
+        write_abstract(args.gds, args.cell, args.out, args.ports)
+    except LefError as error:
+        print(f"lefwriter: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,235 @@
+# LEF writer tests
+
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[1]
+LAYERS = {"Metal1": 8, "Metal2": 10}
+
+
+def um(value):
+    return round(value * 1000)
+
+
+def box(left, bottom, right, top):
+    return db.Box(um(left), um(bottom), um(right), um(top))
+
+
+def build_gds(path, boundary=True, reverse=False, unpinned_label=False, offset=0.0):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("QTEST")
+    device = layout.create_cell("QTEST_DEVICE")
+
+    def layer(number, datatype):
+        return layout.layer(number, datatype)
+
+    shapes = [
+        (8, 0, box(0, 0, 0.5, 0.5)),
+        (8, 0, box(1, 1, 3, 3)),
+        (8, 2, box(1, 1, 3, 3)),
+        (8, 0, box(5, 1, 9, 3)),
+        (8, 0, box(15, 8, 19, 9.5)),
+        (8, 2, box(15, 8, 17, 9.5)),
+        (10, 0, box(1, 5, 19, 7)),
+        (10, 2, box(1, 5, 3, 7)),
+        (10, 0, box(15, 8, 19, 9.5)),
+        (10, 2, box(18, 8, 19, 9.5)),
+        (10, 2, box(10, 5, 12, 7)),
+    ]
+    labels = [
+        (8, "A", 2, 2),
+        (10, "VCC", 3, 6),
+        (8, "VEE", 16, 9),
+        (10, "VEE", 19, 9),
+    ]
+    if unpinned_label:
+        labels.append((8, "B", 7, 2))
+    if boundary:
+        shapes.append((189, 0, box(offset, 0, 20, 10)))
+    if reverse:
+        shapes.reverse()
+        labels.reverse()
+
+    for number, datatype, shape in shapes:
+        top.shapes(layer(number, datatype)).insert(shape)
+    for number, name, x, y in labels:
+        top.shapes(layer(number, 25)).insert(db.Text(name, db.Trans(db.Point(um(x), um(y)))))
+
+    # add metal inside a subcell, as a PCell would
+    points = [db.Point(0, 0), db.Point(um(1), 0), db.Point(um(2), um(1)), db.Point(0, um(1))]
+    device.shapes(layer(8, 0)).insert(db.Polygon(points))
+    top.insert(db.CellInstArray(device.cell_index(), db.Trans(db.Point(um(12), um(1)))))
+
+    layout.write(str(path))
+    return path
+
+
+def run_writer(*arguments):
+    command = [sys.executable, "-m", "quad.lefwriter", *map(str, arguments)]
+    print("running", " ".join(command[2:]))
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def write_lef(tmp_path, *options, **build):
+    gds = build_gds(tmp_path / "qtest.gds", **build)
+    lef = tmp_path / "qtest.lef"
+    result = run_writer(gds, "QTEST", lef, *options)
+    assert result.returncode == 0, result.stderr
+    return lef.read_text()
+
+
+def read_lef(text):
+    pins = {}
+    obstructions = {}
+    geometry = None
+    layer_name = None
+    for line in text.splitlines():
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "PIN":
+            geometry = pins.setdefault(words[1], {})
+        elif words[0] == "OBS":
+            geometry = obstructions
+        elif words[0] == "LAYER":
+            layer_name = words[1]
+        elif words[0] in ("RECT", "POLYGON"):
+            numbers = [um(float(word)) for word in words[1:]]
+            points = [db.Point(x, y) for x, y in zip(numbers[0::2], numbers[1::2])]
+            if words[0] == "RECT":
+                shape = db.Polygon(db.Box(points[0], points[1]))
+            else:
+                shape = db.Polygon(points)
+            geometry.setdefault(layer_name, db.Region()).insert(shape)
+    return pins, obstructions
+
+
+def pin_names(text):
+    return [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
+
+
+def failure(result, *words):
+    assert result.returncode == 1, result.stdout
+    assert "lefwriter: error:" in result.stderr
+    for word in words:
+        assert word in result.stderr, result.stderr
+
+
+def test_size_from_boundary(tmp_path):
+    text = write_lef(tmp_path)
+    assert "  SIZE 20.000 BY 10.000 ;" in text
+    assert "  CLASS BLOCK ;" in text
+    assert "  ORIGIN 0.000 0.000 ;" in text
+    assert "  FOREIGN QTEST 0.000 0.000 ;" in text
+    assert "  SYMMETRY X Y ;" in text
+    assert "SITE" not in text
+
+
+def test_size_without_boundary(tmp_path):
+    text = write_lef(tmp_path, boundary=False)
+    assert "  SIZE 19.000 BY 9.500 ;" in text
+
+
+def test_boundary_away_from_origin_fails(tmp_path):
+    gds = build_gds(tmp_path / "qtest.gds", offset=-0.5)
+    failure(run_writer(gds, "QTEST", tmp_path / "qtest.lef"), "not at the origin")
+    assert not (tmp_path / "qtest.lef").exists()
+
+
+def test_pins_carry_their_rectangles(tmp_path):
+    text = write_lef(tmp_path)
+    pins, _ = read_lef(text)
+    assert pin_names(text) == ["A", "VCC", "VEE"]
+    assert list(pins["A"]) == ["Metal1"]
+    assert list(pins["A"]["Metal1"].each()) == [db.Polygon(box(1, 1, 3, 3))]
+    assert list(pins["VCC"]["Metal2"].each()) == [db.Polygon(box(1, 5, 3, 7))]
+    assert sorted(pins["VEE"]) == ["Metal1", "Metal2"]
+    assert list(pins["VEE"]["Metal1"].each()) == [db.Polygon(box(15, 8, 17, 9.5))]
+    assert list(pins["VEE"]["Metal2"].each()) == [db.Polygon(box(18, 8, 19, 9.5))]
+
+    # check pin use by name
+    blocks = text.split("  PIN ")[1:]
+    uses = {block.split()[0]: block.split("USE ")[1].split()[0] for block in blocks}
+    assert uses == {"A": "SIGNAL", "VCC": "POWER", "VEE": "GROUND"}
+    assert text.count("DIRECTION INOUT ;") == 3
+
+
+def test_obstructions_cover_the_rest_of_the_metal(tmp_path):
+    gds = build_gds(tmp_path / "qtest.gds")
+    text = write_lef(tmp_path)
+    pins, obstructions = read_lef(text)
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell("QTEST")
+    for layer_name, number in LAYERS.items():
+        print("checking", layer_name)
+        metal = db.Region(cell.begin_shapes_rec(layout.find_layer(db.LayerInfo(number, 0))))
+        pin_region = db.Region()
+        for layers in pins.values():
+            pin_region += layers.get(layer_name, db.Region())
+        obstruction = obstructions[layer_name]
+        assert (metal - pin_region - obstruction).is_empty()
+        assert (obstruction & pin_region).area() == 0
+        assert (obstruction - metal).is_empty()
+
+    # check the subcell polygon and the unlabelled pin shape are obstructions
+    assert "POLYGON 12.000 1.000 12.000 2.000 14.000 2.000 13.000 1.000 ;" in text
+    assert (db.Region(box(10, 5, 12, 7)) - obstructions["Metal2"]).is_empty()
+
+
+def test_label_without_pin_shape_fails(tmp_path):
+    gds = build_gds(tmp_path / "qtest.gds", unpinned_label=True)
+    failure(run_writer(gds, "QTEST", tmp_path / "qtest.lef"), "label B", "no pin shape")
+    assert not (tmp_path / "qtest.lef").exists()
+
+
+def test_missing_gds_fails(tmp_path):
+    failure(run_writer(tmp_path / "nothere.gds", "QTEST", tmp_path / "qtest.lef"), "does not exist")
+
+
+def test_missing_cell_fails(tmp_path):
+    gds = build_gds(tmp_path / "qtest.gds")
+    failure(run_writer(gds, "QOTHER", tmp_path / "qtest.lef"), "QOTHER")
+
+
+def test_garbled_file_fails(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("MACRO QTEST\n  CLASS BLOCK ;\nEND QTEST\n")
+    failure(run_writer(garbled, "QTEST", tmp_path / "qtest.lef"), "not a GDS file")
+
+
+def test_truncated_gds_fails(tmp_path):
+    gds = build_gds(tmp_path / "qtest.gds")
+    data = gds.read_bytes()
+    gds.write_bytes(data[:len(data) // 2])
+    failure(run_writer(gds, "QTEST", tmp_path / "qtest.lef"), "cannot read")
+
+
+def test_empty_file_fails(tmp_path):
+    empty = tmp_path / "empty.gds"
+    empty.write_bytes(b"")
+    failure(run_writer(empty, "QTEST", tmp_path / "qtest.lef"), "not a GDS file")
+
+
+def test_ports_set_the_pin_order(tmp_path):
+    assert pin_names(write_lef(tmp_path, "--ports", "VEE A VCC")) == ["VEE", "A", "VCC"]
+    assert pin_names(write_lef(tmp_path, "--ports", "VCC A VEE")) == ["VCC", "A", "VEE"]
+
+
+def test_ports_with_unknown_or_missing_pin_fail(tmp_path):
+    gds = build_gds(tmp_path / "qtest.gds")
+    failure(run_writer(gds, "QTEST", tmp_path / "qtest.lef", "--ports", "A VCC VEE B0"), "B0")
+    failure(run_writer(gds, "QTEST", tmp_path / "qtest.lef", "--ports", "A VCC"), "VEE")
+    failure(run_writer(gds, "QTEST", tmp_path / "qtest.lef", "--ports", "A A VCC VEE"), "more than once")
+
+
+def test_output_does_not_depend_on_shape_order(tmp_path):
+    forward = write_lef(tmp_path)
+    again = write_lef(tmp_path)
+    backward = write_lef(tmp_path, reverse=True)
+    assert forward == again == backward
