@@ -136,19 +136,19 @@ Every cell takes its shared lines from one row plan, set in quad/layout.py. Heig
      - TopMetal1
      - 31.0 to 45.0
    * - IREF0 to IREF15
-     - Metal4, 0.4 um wide
-     - centres at 47.5 + 0.9 n, for IREFn
+     - Metal4, 0.3 um wide
+     - centres at 47.8 + 0.6 n, for IREFn
    * - VR05
      - Metal5
-     - 62.0 to 64.0
+     - 58.0 to 60.0
    * - VR15
      - Metal5
-     - 64.6 to 66.6
+     - 60.6 to 62.6
    * - VR25
      - Metal5
-     - 67.2 to 69.2
+     - 63.2 to 65.2
    * - VCC, upper band
      - TopMetal2 over TopMetal1
      - 71.0 to 99.0
 
-QTERM carries only the lower band. QENC2 stands on QTERM, so every height above is 30 um lower in QENC2's own coordinates.
+Inside a cell with both bands, a TopMetal2 strap (1 to 7 um from the left edge) joins the two VCC bands and a Metal5 strap (73 to 79 um) joins the two VEE bands. QTERM carries only the lower band. QENC2 stands on QTERM, so every height above is 30 um lower in QENC2's own coordinates.

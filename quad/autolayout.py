@@ -57,13 +57,24 @@ class Placed:
             return 6.7 + 1.85 * (count - 1), 7.11, (3.35, 3.33)
         if self.model in ("rppd", "rsil"):
             width, length = micron(p["w"]), micron(p["l"])
+            if self.horizontal():
+                # The origin sits half a width below a grid row, so the vias land on the heads' centres
+                left = self.left_access(length)
+                return left + 0.2 + 1.4, width + 0.4, (left + 0.2, 0.2 + width / 2)
             top = self.top_access(length)
-            return width + 0.4, top + 0.2 + 1.4, (0.2, 1.4)
+            return width + 0.4, top + 0.2 + 1.4, (0.2 + width / 2, 1.4)
         if self.model == "ptap1":
             return 1.2, 1.2, (0.6, 0.6)
         if self.model == "cap_cmim":
             return None
         raise SystemExit(f"no placement rule for {self.model}")
+
+    def horizontal(self):
+        return self.model in ("rppd", "rsil") and micron(self.parameters["l"]) > 4.0
+
+    @staticmethod
+    def left_access(length):
+        return math.ceil((length + 0.63) / PITCH) * PITCH
 
     @staticmethod
     def top_access(length):
@@ -76,13 +87,13 @@ def draw_device(drawing, grid, device, x, y):
     i, j = grid.index(x, y)
     box = drawing.box
 
-    def terminal(net, dx, dy, via1=True):
+    def terminal(net, dx, dy, via1=True, key=None):
         node_x, node_y = x + dx, y + dy
         if via1:
             drawing.vias("M1", node_x - 0.145, node_y - 0.145, node_x + 0.145, node_y + 0.145)
         box("M2", node_x - PAD / 2, node_y - PAD / 2, node_x + PAD / 2, node_y + PAD / 2)
         node = ("M2",) + grid.index(node_x, node_y)
-        device.terminals.append((net, node))
+        device.terminals.append((net, node, key or f"{dx},{dy}"))
 
     if device.model == "npn13g2":
         collector, base, emitter, _ = device.nets
@@ -95,26 +106,43 @@ def draw_device(drawing, grid, device, x, y):
         terminal(base, 0, -1.8)
         right = 0.925 + 1.85 * (count - 1)
         pad = (x - 0.925, y - 0.785, x + right, y + 0.77)
-        claim_box(grid, "M2", pad, emitter, device)
-        terminal(emitter, 0, 0, via1=False)
+        claim_box(grid, "M2", pad, emitter, device, "E")
+        terminal(emitter, 0, 0, via1=False, key="E")
     elif device.model in ("rppd", "rsil"):
         top_net, bottom_net = device.nets[0], device.nets[1]
         width, length = micron(p["w"]), micron(p["l"])
-        drawing.place(device.model, {"w": f"{width}u", "l": f"{length}u", "b": 0}, x, y)
+        if device.horizontal():
+            # Turned by 90 degrees: the body runs from x - length to x, the heads at both ends
+            drawing.place(device.model, {"w": f"{width}u", "l": f"{length}u", "b": 0}, x, y - width / 2, rotation=1)
+            left = device.left_access(length)
+            half = min(0.195, width / 2 - 0.02)
+            box("M1", x + 0.13, y - half, x + 1.2 + 0.195, y + half)
+            box("M1", x + 1.2 - 0.195, y - 0.195, x + 1.2 + 0.195, y + 0.195)
+            terminal(bottom_net, 1.2, 0.0)
+            box("M1", x - left - 0.195, y - half, x - length - 0.13, y + half)
+            box("M1", x - left - 0.195, y - 0.195, x - left + 0.195, y + 0.195)
+            terminal(top_net, -left, 0.0)
+            for net, node, _ in device.terminals:
+                grid.claim(node, net)
+            return
+        # The origin is the heads' centre line, so narrow resistors keep their vias on the heads
+        drawing.place(device.model, {"w": f"{width}u", "l": f"{length}u", "b": 0}, x - width / 2, y)
         top = device.top_access(length)
-        box("M1", x + 0.45, y - 1.2 - 0.195, x + 0.75, y - 0.13)
-        terminal(bottom_net, 0.6, -1.2)
-        box("M1", x + 0.45, y + length + 0.13, x + 0.75, y + top + 0.195)
-        terminal(top_net, 0.6, top)
+        half = min(0.195, width / 2 - 0.02)
+        box("M1", x - half, y - 1.2 - 0.195, x + half, y - 0.13)
+        box("M1", x - 0.195, y - 1.2 - 0.195, x + 0.195, y - 1.2 + 0.195)
+        terminal(bottom_net, 0, -1.2)
+        box("M1", x - half, y + length + 0.13, x + half, y + top + 0.195)
+        box("M1", x - 0.195, y + top - 0.195, x + 0.195, y + top + 0.195)
+        terminal(top_net, 0, top)
     elif device.model == "ptap1":
         drawing.place("ptap1", {"w": "0.78u", "l": "0.78u"}, x - 0.39, y - 0.39)
         terminal(device.nets[0], 0, 0)
-    for net, node in device.terminals:
+    for net, node, _ in device.terminals:
         grid.claim(node, net)
-        block_ring(grid, node, net)
 
 
-def claim_box(grid, layer, box, net, device):
+def claim_box(grid, layer, box, net, device, key):
     """Give the nodes over a drawn shape to its net and block those too close to it."""
     x1, y1, x2, y2 = box
     for i in range(grid.columns):
@@ -128,14 +156,9 @@ def claim_box(grid, layer, box, net, device):
             inside = x1 - PAD / 2 < x < x2 + PAD / 2 and y1 - PAD / 2 < y < y2 + PAD / 2
             if inside and x1 <= x - WIRE / 2 and x + WIRE / 2 <= x2 and y1 <= y - WIRE / 2 and y + WIRE / 2 <= y2:
                 grid.claim((layer, i, j), net)
-                device.terminals.append((net, (layer, i, j)))
+                device.terminals.append((net, (layer, i, j), key))
             else:
                 grid.block(layer, i, j)
-
-
-def block_ring(grid, node, net):
-    """Keep other nets' via pads off a terminal's neighbours on M1-level access."""
-    return None
 
 
 class AutoLayout:
@@ -173,6 +196,63 @@ class AutoLayout:
             y += height + GAP
         return y
 
+    def pack(self, names, x_start, y_start, x_end, y_end, avoid=()):
+        """Shelf placement that wraps to a new row, keeping clear of the boxes in `avoid`."""
+        by_name = {device.name.lower(): device for device in self.devices}
+        x, y, height = x_start, y_start, 0.0
+        for name in names:
+            device = by_name[name.lower()]
+            width, tall, (left, below) = device.size
+            while True:
+                origin_x = self.snap_up(x + left, self.grid.x0)
+                origin_y = self.snap_up(y + below, self.grid.y0)
+                box = (origin_x - left, origin_y - below, origin_x - left + width, origin_y - below + tall)
+                blocker = next((b for b in avoid if box[0] < b[2] + GAP and b[0] - GAP < box[2]
+                                and box[1] < b[3] + GAP and b[1] - GAP < box[3]), None)
+                if box[2] > x_end:
+                    x, y, height = x_start, y + height + GAP, 0.0
+                elif blocker:
+                    x = blocker[2] + GAP
+                else:
+                    break
+                if y + tall > y_end:
+                    raise SystemExit(f"no room left for {name}")
+            draw_device(self.drawing, self.grid, device, origin_x, origin_y)
+            x = box[2] + GAP
+            height = max(height, box[3] - y)
+        return y + height
+
+    def standard_sites(self, nets):
+        """Stack sites on the row's rails and lines, for the nets of this cell that reach them."""
+        grid = self.grid
+        offset = self.drawing.offset
+        self.block_layer_band("M4", row.IREF_FIRST - offset - 0.15, row.IREF_FIRST + 15 * row.IREF_PITCH - offset + 0.15)
+        clear_x = (row.STRAP_VCC[1] + 1.0, row.STRAP_VEE[0] - 1.0)
+
+        def usable(node):
+            x, y = grid.xy(node[1], node[2])
+            return not any(p[0] - 1.0 < x < p[2] + 1.0 and p[1] - 1.0 < y < p[3] + 1.0 for p in self.plates)
+
+        for net, bands, layer, goal in (("VEE", (row.LOWER_VEE, row.UPPER_VEE), "M4", "TM1"),
+                                        ("VCC", (row.LOWER_VCC, row.UPPER_VCC), "M4", "TM1")):
+            if net not in nets:
+                continue
+            for low, high in bands:
+                if high - offset > 0 and low - offset < self.drawing.height:
+                    self.add_sites(net, layer, clear_x[0], low - offset + 0.8, clear_x[1], high - offset - 0.8)
+            self.sites[net] = {node for node in self.sites.get(net, ()) if usable(node)}
+            self.lines[net] = goal
+        for name, (low, high) in row.VR_LINES.items():
+            if name in nets:
+                self.add_sites(name, "M4", 1.0, low - offset + 0.4, 79.0, high - offset - 0.4)
+                self.lines[name] = "M5"
+        for index in range(row.GROUP):
+            name = f"IREF{index}"
+            if name in nets:
+                centre = row.IREF_FIRST + index * row.IREF_PITCH - offset
+                self.add_sites(name, "M3", 1.0, centre - 0.01, 79.0, centre + 0.01)
+                self.lines[name] = "M4"
+
     def place_cap(self, name, x, y):
         """A cap_cmim under the VCC rail: its top plate joins the rail, its bottom plate gets a tab."""
         device = next(device for device in self.devices if device.name.lower() == name.lower())
@@ -188,7 +268,7 @@ class AutoLayout:
         self.drawing.box("M4", node_x - PAD / 2, node_y - PAD / 2, node_x + PAD / 2, node_y + PAD / 2)
         node = ("M4",) + self.grid.index(node_x, node_y)
         self.grid.claim(node, bottom_net)
-        device.terminals.append((bottom_net, node))
+        device.terminals.append((bottom_net, node, "c1"))
         self.plates.append((x - 0.6, y - 0.6, node_x + 0.31, y + length + 0.6))
         return device
 
@@ -210,8 +290,8 @@ class AutoLayout:
     def route(self, order=()):
         nets = {}
         for device in self.devices:
-            for net, node in device.terminals:
-                nets.setdefault(net, {}).setdefault(device.name, set()).add(node)
+            for net, node, key in device.terminals:
+                nets.setdefault(net, {}).setdefault((device.name, key), set()).add(node)
         names = sorted(nets, key=lambda net: (net not in order, order.index(net) if net in order else 0, -len(nets[net])))
         self.paths = {}
         for net in names:
