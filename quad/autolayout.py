@@ -50,17 +50,20 @@ class Placed:
         self.size = self.footprint()
 
     def footprint(self):
-        """Width and height of the device with its access vias, and the origin's offset in it."""
+        """Width and height of the device with its access vias, and the origin's offset in it.
+
+        An npn13G2 counts only its substrate ring (Activ), because rings may share their
+        space with the neighbours' implants.
+        """
         p = self.parameters
         if self.model == "npn13g2":
             count = int(p.get("Nx", p.get("nx", 1)))
-            return 6.7 + 1.85 * (count - 1), 7.11, (3.35, 3.33)
+            return 6.3 + 1.85 * (count - 1), 6.71, (3.15, 3.13)
         if self.model in ("rppd", "rsil"):
-            width, length = micron(p["w"]), micron(p["l"])
-            if self.horizontal():
-                # The origin sits half a width below a grid row, so the vias land on the heads' centres
-                left = self.left_access(length)
-                return left + 0.2 + 1.4, width + 0.4, (left + 0.2, 0.2 + width / 2)
+            width, length, bends = self.shape()
+            if bends:
+                right = max(self.body_width() + 0.2, self.second_head() + width / 2 + 0.2)
+                return right + 0.2, length + 1.05 + 1.4, (0.2 + width / 2, 1.4)
             top = self.top_access(length)
             return width + 0.4, top + 0.2 + 1.4, (0.2 + width / 2, 1.4)
         if self.model == "ptap1":
@@ -69,12 +72,21 @@ class Placed:
             return None
         raise SystemExit(f"no placement rule for {self.model}")
 
-    def horizontal(self):
-        return self.model in ("rppd", "rsil") and micron(self.parameters["l"]) > 4.0
+    def shape(self):
+        p = self.parameters
+        bends = int(p.get("b", 0))
+        if bends % 2 == 0 and bends:
+            raise SystemExit(f"{self.name}: only an odd number of bends keeps both heads on one side")
+        return micron(p["w"]), micron(p["l"]), bends
 
-    @staticmethod
-    def left_access(length):
-        return math.ceil((length + 0.63) / PITCH) * PITCH
+    def body_width(self):
+        width, _, bends = self.shape()
+        return (bends + 1) * width + bends * 0.18
+
+    def second_head(self):
+        """Distance from the first head's centre to the grid column that serves the second head."""
+        width, _, bends = self.shape()
+        return math.ceil((bends * (width + 0.18)) / PITCH - 1e-9) * PITCH
 
     @staticmethod
     def top_access(length):
@@ -109,37 +121,39 @@ def draw_device(drawing, grid, device, x, y):
         claim_box(grid, "M2", pad, emitter, device, "E")
         terminal(emitter, 0, 0, via1=False, key="E")
     elif device.model in ("rppd", "rsil"):
-        top_net, bottom_net = device.nets[0], device.nets[1]
-        width, length = micron(p["w"]), micron(p["l"])
-        if device.horizontal():
-            # Turned by 90 degrees: the body runs from x - length to x, the heads at both ends
-            drawing.place(device.model, {"w": f"{width}u", "l": f"{length}u", "b": 0}, x, y - width / 2, rotation=1)
-            left = device.left_access(length)
-            half = min(0.195, width / 2 - 0.02)
-            box("M1", x + 0.13, y - half, x + 1.2 + 0.195, y + half)
-            box("M1", x + 1.2 - 0.195, y - 0.195, x + 1.2 + 0.195, y + 0.195)
-            terminal(bottom_net, 1.2, 0.0)
-            box("M1", x - left - 0.195, y - half, x - length - 0.13, y + half)
-            box("M1", x - left - 0.195, y - 0.195, x - left + 0.195, y + 0.195)
-            terminal(top_net, -left, 0.0)
-            for net, node, _ in device.terminals:
-                grid.claim(node, net)
-            return
-        # The origin is the heads' centre line, so narrow resistors keep their vias on the heads
-        drawing.place(device.model, {"w": f"{width}u", "l": f"{length}u", "b": 0}, x - width / 2, y)
-        top = device.top_access(length)
+        first_net, second_net = device.nets[0], device.nets[1]
+        width, length, bends = device.shape()
         half = min(0.195, width / 2 - 0.02)
+
+        # The origin is the first head's centre line, so narrow heads keep their vias
+        drawing.place(device.model, {"w": f"{width}u", "l": f"{length}u", "b": bends}, x - width / 2, y)
         box("M1", x - half, y - 1.2 - 0.195, x + half, y - 0.13)
         box("M1", x - 0.195, y - 1.2 - 0.195, x + 0.195, y - 1.2 + 0.195)
-        terminal(bottom_net, 0, -1.2)
-        box("M1", x - half, y + length + 0.13, x + half, y + top + 0.195)
-        box("M1", x - 0.195, y + top - 0.195, x + 0.195, y + top + 0.195)
-        terminal(top_net, 0, top)
+        if bends:
+            # Both heads sit at the bottom, the second one jogs on Metal1 to its grid column
+            centre = x + bends * (width + 0.18)
+            column = x + device.second_head()
+            box("M1", centre - half, y - 1.2 - 0.195, centre + half, y - 0.13)
+            box("M1", centre - 0.195, y - 1.2 - 0.195, column + 0.195, y - 1.2 + 0.195)
+            terminal(first_net, 0, -1.2)
+            terminal(second_net, device.second_head(), -1.2)
+        else:
+            top = device.top_access(length)
+            box("M1", x - half, y + length + 0.13, x + half, y + top + 0.195)
+            box("M1", x - 0.195, y + top - 0.195, x + 0.195, y + top + 0.195)
+            terminal(second_net, 0, -1.2)
+            terminal(first_net, 0, top)
     elif device.model == "ptap1":
         drawing.place("ptap1", {"w": "0.78u", "l": "0.78u"}, x - 0.39, y - 0.39)
         terminal(device.nets[0], 0, 0)
     for net, node, _ in device.terminals:
         grid.claim(node, net)
+
+
+def device_box(device, x, y):
+    """The pSD extent of a placed npn13G2."""
+    count = int(device.parameters.get("Nx", device.parameters.get("nx", 1)))
+    return x - 3.35, y - 3.33, x + 3.35 + 1.85 * (count - 1), y + 3.78
 
 
 def claim_box(grid, layer, box, net, device, key):
@@ -170,6 +184,7 @@ class AutoLayout:
         self.sites = {}
         self.lines = {}
         self.plates = []
+        self.implants = []
 
     def snap_up(self, value, origin):
         return origin + math.ceil((value - origin) / PITCH - 1e-9) * PITCH
@@ -196,37 +211,45 @@ class AutoLayout:
             y += height + GAP
         return y
 
-    def pack(self, names, x_start, y_start, x_end, y_end, avoid=()):
-        """Shelf placement that wraps to a new row, keeping clear of the boxes in `avoid`."""
+    def pack(self, names, x_start, y_start, x_end, y_end, gap=GAP):
+        """Shelf placement in rows from the bottom, wrapping to a new row where one is full."""
         by_name = {device.name.lower(): device for device in self.devices}
         x, y, height = x_start, y_start, 0.0
         for name in names:
             device = by_name[name.lower()]
             width, tall, (left, below) = device.size
-            while True:
+            origin_x = self.snap_up(x + left, self.grid.x0)
+            if origin_x - left + width > x_end:
+                x, y, height = x_start, y + height + gap, 0.0
                 origin_x = self.snap_up(x + left, self.grid.x0)
-                origin_y = self.snap_up(y + below, self.grid.y0)
-                box = (origin_x - left, origin_y - below, origin_x - left + width, origin_y - below + tall)
-                blocker = next((b for b in avoid if box[0] < b[2] + GAP and b[0] - GAP < box[2]
-                                and box[1] < b[3] + GAP and b[1] - GAP < box[3]), None)
-                if box[2] > x_end:
-                    x, y, height = x_start, y + height + GAP, 0.0
-                elif blocker:
-                    x = blocker[2] + GAP
-                else:
-                    break
-                if y + tall > y_end:
-                    raise SystemExit(f"no room left for {name}")
+            origin_y = self.snap_up(y + below, self.grid.y0)
+            if origin_y - below + tall > y_end:
+                raise SystemExit(f"no room left for {name} below y = {y_end}")
             draw_device(self.drawing, self.grid, device, origin_x, origin_y)
-            x = box[2] + GAP
-            height = max(height, box[3] - y)
+            x = origin_x - left + width + gap
+            height = max(height, origin_y - below + tall - y)
+            if device.model == "npn13g2":
+                self.implants.append(device_box(device, origin_x, origin_y))
+        self.close_implant_gaps()
         return y + height
+
+    def close_implant_gaps(self):
+        """Fill pSD gaps under 0.31 um between packed transistors (pSD.b)."""
+        if not self.implants:
+            return
+        dbu = self.drawing.layout.dbu
+        region = pya.Region()
+        for x1, y1, x2, y2 in self.implants:
+            region.insert(pya.DBox(x1, y1, x2, y2).to_itype(dbu))
+        reach = int(round(0.16 / dbu))
+        closed = region.sized(reach).sized(-reach) - region
+        self.drawing.top.shapes(self.drawing.layout.layer(14, 0)).insert(closed)
 
     def standard_sites(self, nets):
         """Stack sites on the row's rails and lines, for the nets of this cell that reach them."""
         grid = self.grid
         offset = self.drawing.offset
-        self.block_layer_band("M4", row.IREF_FIRST - offset - 0.15, row.IREF_FIRST + 15 * row.IREF_PITCH - offset + 0.15)
+        self.block_layer_band("M4", row.IREF_FIRST - offset - 0.15, row.VR_LINES["VR25"][1] - offset)
         clear_x = (row.STRAP_VCC[1] + 1.0, row.STRAP_VEE[0] - 1.0)
 
         def usable(node):
@@ -244,8 +267,8 @@ class AutoLayout:
             self.lines[net] = goal
         for name, (low, high) in row.VR_LINES.items():
             if name in nets:
-                self.add_sites(name, "M4", 1.0, low - offset + 0.4, 79.0, high - offset - 0.4)
-                self.lines[name] = "M5"
+                self.add_sites(name, "M3", 1.0, low - offset + 0.3, 79.0, high - offset - 0.3)
+                self.lines[name] = "M4"
         for index in range(row.GROUP):
             name = f"IREF{index}"
             if name in nets:
@@ -253,24 +276,69 @@ class AutoLayout:
                 self.add_sites(name, "M3", 1.0, centre - 0.01, 79.0, centre + 0.01)
                 self.lines[name] = "M4"
 
-    def place_cap(self, name, x, y):
-        """A cap_cmim under the VCC rail: its top plate joins the rail, its bottom plate gets a tab."""
+    def place_cap(self, name, x, y, access="right"):
+        """Place a cap_cmim with its lower-left MIM corner at (x, y) and give each plate a node.
+
+        A cap with its top plate (first pin) on VCC stands under the VCC rail, which it joins,
+        and its bottom plate gets a Metal5 tab to the right. A cap with both plates on inner
+        nets stands in the band between the rails: `access` "below" or "above" says where
+        the Metal4 under the reference lines is free for its two nodes.
+        """
         device = next(device for device in self.devices if device.name.lower() == name.lower())
         top_net, bottom_net = device.nets[0], device.nets[1]
-        if top_net != "VCC":
-            raise SystemExit(f"{name} must have its top plate (first pin) on VCC")
         width, length = micron(device.parameters["w"]), micron(device.parameters["l"])
         self.drawing.place("cmim", {"w": f"{width}u", "l": f"{length}u"}, x, y)
-        node_x = self.snap_up(x + width + 1.4, self.grid.x0)
-        node_y = self.snap_up(y + length / 2, self.grid.y0)
-        self.drawing.box("M5", x + width, node_y - 0.31, node_x + 0.31, node_y + 0.31)
-        self.drawing.vias("M4", node_x - 0.145, node_y - 0.145, node_x + 0.145, node_y + 0.145)
-        self.drawing.box("M4", node_x - PAD / 2, node_y - PAD / 2, node_x + PAD / 2, node_y + PAD / 2)
-        node = ("M4",) + self.grid.index(node_x, node_y)
-        self.grid.claim(node, bottom_net)
-        device.terminals.append((bottom_net, node, "c1"))
-        self.plates.append((x - 0.6, y - 0.6, node_x + 0.31, y + length + 0.6))
+        box = self.drawing.box
+        if access == "right":
+            if top_net != "VCC":
+                raise SystemExit(f"{name} must have its top plate (first pin) on VCC to stand under the rail")
+            node_x = self.snap_up(x + width + 1.4, self.grid.x0)
+            node_y = self.snap_up(y + length / 2, self.grid.y0)
+            box("M5", x + width, node_y - 0.31, node_x + 0.31, node_y + 0.31)
+            self.cap_node(device, bottom_net, node_x, node_y, "c1")
+            self.plates.append((x - 0.6, y - 0.6, node_x + 0.31, y + length + 0.6))
+            return device
+        if "VCC" in (top_net, bottom_net) or access not in ("below", "above"):
+            raise SystemExit(f"{name}: a cap between inner nets takes access below or above")
+
+        # Bottom plate: Metal5 tab straight down or up to a node clear of the lines
+        bottom_x = self.snap_up(x + width / 2, self.grid.x0)
+        if access == "below":
+            bottom_y = self.snap_down(y - 0.6 - 0.4, self.grid.y0)
+            box("M5", bottom_x - 0.31, bottom_y - 0.31, bottom_x + 0.31, y)
+        else:
+            bottom_y = self.snap_up(y + length + 0.6 + 0.4, self.grid.y0)
+            box("M5", bottom_x - 0.31, y + length, bottom_x + 0.31, bottom_y + 0.31)
+        self.cap_node(device, bottom_net, bottom_x, bottom_y, "c1")
+
+        # Top plate: TopVia2 inside the plate, a TopMetal2 bridge out, and a TopMetal1 pad
+        # well clear of the MIM (MIM.e), then down to its own Metal5 pad and a node
+        top_x = self.snap_down(x - 2.25, self.grid.x0)
+        top_y = self.snap_down(y + 1.3, self.grid.y0) if access == "below" else self.snap_down(y + length - 1.0, self.grid.y0)
+        inner_x = x + 1.4
+        inner_y = min(max(top_y, y + 0.95), y + length - 0.95)
+        box("TM1", top_x - 0.95, top_y - 0.95, top_x + 0.95, top_y + 0.95)
+        box("TM2", top_x - 1.0, top_y - 1.0, inner_x + 1.0, top_y + 1.0)
+        if abs(inner_y - top_y) > 1e-6:
+            box("TM2", inner_x - 1.0, min(inner_y, top_y) - 1.0, inner_x + 1.0, max(inner_y, top_y) + 1.0)
+        self.drawing.vias("TM1", top_x - 0.95, top_y - 0.95, top_x + 0.95, top_y + 0.95)
+        self.drawing.vias("TM1", inner_x - 0.95, inner_y - 0.95, inner_x + 0.95, inner_y + 0.95)
+        box("M5", top_x - 0.31, top_y - 0.31, top_x + 0.31, top_y + 0.31)
+        self.drawing.vias("M5", top_x - 0.31, top_y - 0.31, top_x + 0.31, top_y + 0.31)
+        self.cap_node(device, top_net, top_x, top_y, "c0")
+        self.plates.append((top_x - 0.95, min(y - 0.6, bottom_y - 0.31), x + width + 0.6, max(y + length + 0.6, bottom_y + 0.31)))
         return device
+
+    def cap_node(self, device, net, x, y, key):
+        """Via from a Metal5 tab down to a Metal4 node that the router starts from."""
+        self.drawing.vias("M4", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        self.drawing.box("M4", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+        node = ("M4",) + self.grid.index(x, y)
+        self.grid.claim(node, net)
+        device.terminals.append((net, node, key))
+
+    def snap_down(self, value, origin):
+        return origin + math.floor((value - origin) / PITCH + 1e-9) * PITCH
 
     def remaining(self):
         placed = {device.name for device in self.devices if device.terminals}
@@ -287,20 +355,36 @@ class AutoLayout:
                 if x1 <= x <= x2 and y1 <= y <= y2:
                     sites.add((layer, i, j))
 
-    def route(self, order=()):
+    def route(self, order=(), attempts=12):
+        """Route every net; a net that finds no path moves ahead of the others and all start again."""
         nets = {}
         for device in self.devices:
             for net, node, key in device.terminals:
                 nets.setdefault(net, {}).setdefault((device.name, key), set()).add(node)
-        names = sorted(nets, key=lambda net: (net not in order, order.index(net) if net in order else 0, -len(nets[net])))
-        self.paths = {}
-        for net in names:
-            groups = list(nets[net].values())
-            sites = self.sites.get(net, ())
-            if len(groups) < 2 and not sites:
-                continue
-            print(f"routing {net}: {len(groups)} terminals")
-            self.paths[net] = route_net(self.grid, net, groups, sites)
+        first = list(order)
+        start = dict(self.grid.owner)
+        for attempt in range(attempts):
+            names = sorted(nets, key=lambda net: (net not in first, first.index(net) if net in first else 0, -len(nets[net]), net))
+            self.grid.owner = dict(start)
+            self.paths = {}
+            try:
+                for net in names:
+                    groups = list(nets[net].values())
+                    sites = self.sites.get(net, ())
+                    if len(groups) < 2 and not sites:
+                        continue
+                    self.paths[net] = route_net(self.grid, net, groups, sites)
+                print(f"routed {len(self.paths)} nets at attempt {attempt + 1}")
+                return
+            except RoutingError as error:
+                print(f"attempt {attempt + 1}: {error}")
+                failed = error.net
+                if failed is None:
+                    raise
+                if failed in first:
+                    first.remove(failed)
+                first.insert(len([net for net in first if net in order]), failed)
+        raise SystemExit(f"routing failed after {attempts} attempts")
 
     def draw(self):
         box = self.drawing.box

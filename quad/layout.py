@@ -32,8 +32,9 @@ LOWER_VEE = (1.0, 13.0)
 LOWER_VCC = (17.0, 29.0)
 UPPER_VEE = (31.0, 45.0)
 UPPER_VCC = (71.0, 99.0)
-IREF_FIRST, IREF_PITCH, IREF_WIDTH = 47.8, 0.6, 0.3
-VR_LINES = {"VR05": (58.0, 60.0), "VR15": (60.6, 62.6), "VR25": (63.2, 65.2)}
+IREF_FIRST, IREF_PITCH, IREF_WIDTH = 48.4, 0.6, 0.3
+VR_LINES = {"VR05": (58.2, 60.2), "VR15": (60.8, 62.8), "VR25": (63.4, 65.4)}
+LINE_LAYER = "M4"
 GROUP = 16
 STRAP_VCC = (1.0, 7.0)
 STRAP_VEE = (73.0, 79.0)
@@ -140,12 +141,12 @@ class Drawing:
             self.vias("M5", left, band[0] + 1.0 - self.offset, right, band[1] - 1.0 - self.offset)
 
     def signal_lines(self):
-        """Sixteen reference-current lines on Metal4 and the three references on Metal5."""
+        """Sixteen reference-current lines and the three references, all on Metal4."""
         for index in range(GROUP):
             low, high = iref_line(index)
-            self.pin(f"IREF{index}", "M4", 0, low - self.offset, self.width, high - self.offset)
+            self.pin(f"IREF{index}", LINE_LAYER, 0, low - self.offset, self.width, high - self.offset)
         for name, (low, high) in VR_LINES.items():
-            self.pin(name, "M5", 0, low - self.offset, self.width, high - self.offset)
+            self.pin(name, LINE_LAYER, 0, low - self.offset, self.width, high - self.offset)
 
     def write(self, path):
         Path(path).parent.mkdir(parents=True, exist_ok=True)

@@ -9,7 +9,9 @@ STEP, TURN, VIA = 1.0, 0.4, 4.0
 
 
 class RoutingError(Exception):
-    pass
+    def __init__(self, message, net=None):
+        super().__init__(message)
+        self.net = net
 
 
 class Grid:
@@ -112,7 +114,7 @@ def route(grid, net, sources, targets, limit=400000):
                 cost[step] = total
                 parent[step] = node
                 heapq.heappush(queue, (total + guess(step), total, step))
-    raise RoutingError(f"no path for {net} from {sorted(sources)[:2]} to {sorted(targets)[:2]}")
+    raise RoutingError(f"no path for {net} from {sorted(sources)[:2]} to {sorted(targets)[:2]}", net)
 
 
 def route_net(grid, net, terminals, sites=()):
