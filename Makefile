@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-LAYOUT_LIB := quad/layout.py quad/kitlef.py
+LAYOUT_LIB := quad/layout.py quad/kitlef.py quad/autolayout.py quad/router.py
 
 .PHONY: all netlists layouts lefs extracted tables check test signoff pending update-lef clean
 .SECONDEXPANSION:
@@ -35,6 +35,9 @@ build/gds/%.gds: cells/$$*/layout.py $(LAYOUT_LIB)
 	@rm -f $@
 	klayout -zz -r $< -rd out=$@
 	@test -s $@ || { echo "$< wrote no $@ (KLayout hides a script's exit status)"; exit 1; }
+
+# QREF is placed and routed from its own netlist
+build/gds/QREF.gds: build/netlist/QREF.spice
 
 build/lef/%.lef: build/gds/%.gds quad/lefwriter.py
 	@mkdir -p $(@D)

@@ -5,7 +5,7 @@
 RLOAD VCC BASE 200
 ISUM BASE VEE {q * 1m}
 RCOLLECTOR VCC COLLECTOR 30
-XQA COLLECTOR BASE OUT VEE npn13G2 Nx=8
-XQB COLLECTOR BASE OUT VEE npn13G2 Nx=8
+XFOLLOWA COLLECTOR BASE OUT VEE npn13G2 Nx=8
+XFOLLOWB COLLECTOR BASE OUT VEE npn13G2 Nx=8
 RPULL OUT VEE 300
 .ends

@@ -105,7 +105,7 @@ set fast_value = "$&fast"
 * VCC ramp over 1 ms
 echo qref: VCC ramp of 1 ms
 alter @vcc[pwl] = [ 0 0 1e-3 $vcc_final ]
-tran 0.1u 1.03m 0 0.4u
+tran 0.1u 1.03m 0 1u
 let bad = (abs(v(vr05) - $vr05_final) gt 5e-3) + (abs(v(vr15) - $vr15_final) gt 5e-3)
 let bad = bad + (abs(v(vr25) - $vr25_final) gt 5e-3) + (abs(i(vm0) / $iref_final - 1) gt 0.01)
 let late = vecmax(time * (bad gt 0)) - 1e-3
@@ -125,6 +125,7 @@ echo start_1us_ramp_us = $fast_value
 echo start_1ms_ramp_us = $slow_value
 echo ref_shift_max_mv = $shift_value
 echo start_us = $&start
+* supply current without and with the reference-line load
 echo icc_ma = $&icc
 echo icc_ma = $icc_loaded_value
 .endc

@@ -42,21 +42,22 @@ MACRO QTERM
   END VEE
   OBS
     LAYER Metal1 ;
-      RECT 10.200 5.150 11.800 6.850 ;
-      RECT 30.510 13.570 46.470 13.870 ;
-      RECT 30.510 16.380 46.470 16.680 ;
+      RECT 8.000 4.000 12.000 8.000 ;
+      RECT 28.000 12.000 48.000 20.000 ;
     LAYER Metal2 ;
-      RECT 10.200 5.200 11.800 6.800 ;
-      RECT 30.510 3.000 46.470 13.870 ;
-      RECT 30.510 16.380 46.470 27.000 ;
+      RECT 8.000 4.000 12.000 8.000 ;
+      RECT 28.000 0.000 30.510 3.000 ;
+      RECT 28.000 3.000 46.470 27.000 ;
+      RECT 28.000 27.000 30.510 28.000 ;
+      RECT 46.470 0.000 48.000 28.000 ;
     LAYER Metal3 ;
-      RECT 10.200 5.200 11.800 6.800 ;
+      RECT 8.000 4.000 12.000 8.000 ;
     LAYER Metal4 ;
-      RECT 10.200 5.200 11.800 6.800 ;
+      RECT 8.000 4.000 12.000 8.000 ;
     LAYER Metal5 ;
-      RECT 10.200 5.200 11.800 6.800 ;
+      RECT 8.000 4.000 12.000 8.000 ;
     LAYER TopMetal1 ;
-      RECT 0.000 17.000 80.000 29.000 ;
+      RECT 0.000 16.000 80.000 30.000 ;
   END
 END QTERM
 

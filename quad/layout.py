@@ -1,6 +1,8 @@
 """Layout helpers for the central cells"""
 
+import os
 import sys
+import traceback
 from pathlib import Path
 
 import pya
@@ -38,6 +40,21 @@ LINE_LAYER = "M4"
 GROUP = 16
 STRAP_VCC = (1.0, 7.0)
 STRAP_VEE = (73.0, 79.0)
+
+
+def build(body):
+    """Run a layout script's body and exit non-zero on any error.
+
+    KLayout's -r returns 0 even when a script raises, so the error is printed and the
+    process leaves at once with status 1.
+    """
+    try:
+        body()
+    except BaseException:
+        traceback.print_exc()
+        sys.stdout.flush()
+        sys.stderr.flush()
+        os._exit(1)
 
 
 def iref_line(index):

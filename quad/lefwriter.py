@@ -19,6 +19,7 @@ DRAWING = 0
 PIN = 2
 TEXT = 25
 BOUNDARY = (189, 0)
+OBS_TILE_UM = 4.0
 POWER_NAMES = {"VCC", "VDD"}
 GROUND_NAMES = {"VEE", "VSS"}
 GDS_HEADER = bytes([0x00, 0x06, 0x00, 0x02])
@@ -97,16 +98,32 @@ def find_pins(layout, cell):
     return pins
 
 
-def find_obstructions(layout, cell, pins):
+def find_obstructions(layout, cell, pins, box, tile=OBS_TILE_UM):
+    """All metal off the pins, widened to whole tiles so a routed cell keeps a short LEF.
+
+    A tile that holds any such metal is obstructed, less the pin shapes themselves.
+    With a tile of 0 the obstructions are the drawn metal exactly.
+    """
+    step = int(round(tile / layout.dbu))
     obstructions = {}
     for layer_name, number in METALS:
         drawn_layer = find_layer(layout, number, DRAWING)
         if drawn_layer is None:
             continue
         metal = db.Region(cell.begin_shapes_rec(drawn_layer))
+        pin_metal = db.Region()
         for layers in pins.values():
             if layer_name in layers:
-                metal -= layers[layer_name]
+                pin_metal += layers[layer_name]
+        metal -= pin_metal
+        if step and not metal.is_empty():
+            tiles = db.Region()
+            for x in range(box.left, box.right, step):
+                for y in range(box.bottom, box.top, step):
+                    square = db.Box(x, y, min(x + step, box.right), min(y + step, box.top))
+                    if not (metal & db.Region(square)).is_empty():
+                        tiles.insert(square)
+            metal = (tiles.merged() - pin_metal) | (metal - db.Region(box))
         if not metal.is_empty():
             obstructions[layer_name] = metal
     return obstructions
@@ -206,7 +223,8 @@ def lef_text(layout, cell, box, pins, pin_order, obstructions):
     return "\n".join(lines)
 
 
-def write_abstract(gds_path, cell_name, out_path, ports=None):
+def write_abstract(gds_path, cell_name, out_path, ports=None, tile=None):
+    tile = OBS_TILE_UM if tile is None else tile
     print(f"lefwriter: reading {gds_path}")
     layout, cell = load_cell(gds_path, cell_name)
     box = cell_box(layout, cell)
@@ -214,7 +232,7 @@ def write_abstract(gds_path, cell_name, out_path, ports=None):
     if not pins:
         raise LefError(f"cell {cell_name} has no pin labels on the metal text layers")
     pin_order = order_pins(pins, ports)
-    obstructions = find_obstructions(layout, cell, pins)
+    obstructions = find_obstructions(layout, cell, pins, box, tile)
     print(f"lefwriter: {cell_name} is {microns(box.width(), layout.dbu)} by "
           f"{microns(box.height(), layout.dbu)} um with pins {' '.join(pin_order)}")
     print(f"lefwriter: obstructions on {' '.join(sorted(obstructions, key=layer_order)) or 'no layer'}")
@@ -232,10 +250,12 @@ def main(argv=None):
     parser.add_argument("cell", help="cell to abstract")
     parser.add_argument("out", help="LEF file to write")
     parser.add_argument("--ports", help='pin order, for example "B1 B0 VCC VEE"')
+    parser.add_argument("--tile", type=float, default=OBS_TILE_UM,
+                        help="um square to which obstructions widen (0 keeps the drawn metal)")
     args = parser.parse_args(argv)
 
     try:
-        write_abstract(args.gds, args.cell, args.out, args.ports)
+        write_abstract(args.gds, args.cell, args.out, args.ports, args.tile)
     except LefError as error:
         print(f"lefwriter: error: {error}", file=sys.stderr)
         return 1

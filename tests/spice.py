@@ -28,9 +28,10 @@ def bench_body(name):
     return "\n".join(line for line in lines if line.strip().lower() != ".end")
 
 
-def run(folder, body, corner="tt", includes=()):
+def run(folder, body, corner="tt", includes=(), temp=None):
     """Run one deck at a corner in its own folder and return ngspice's output."""
-    temp, vdd, hbt, res, cap = CORNERS[corner]
+    corner_temp, vdd, hbt, res, cap = CORNERS[corner]
+    temp = corner_temp if temp is None else temp
     models = KIT / "libs.tech" / "ngspice"
     assert models.is_dir(), f"no ngspice models under {models}"
     assert shutil.which("ngspice"), "ngspice is not on PATH"

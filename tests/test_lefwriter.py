@@ -160,7 +160,7 @@ def test_pins_carry_their_rectangles(tmp_path):
 
 def test_obstructions_cover_the_rest_of_the_metal(tmp_path):
     gds = build_gds(tmp_path / "qtest.gds")
-    text = write_lef(tmp_path)
+    text = write_lef(tmp_path, "--tile", "0")
     pins, obstructions = read_lef(text)
 
     layout = db.Layout()
@@ -180,6 +180,28 @@ def test_obstructions_cover_the_rest_of_the_metal(tmp_path):
     # check the subcell polygon and the unlabelled pin shape are obstructions
     assert "POLYGON 12.000 1.000 12.000 2.000 14.000 2.000 13.000 1.000 ;" in text
     assert (db.Region(box(10, 5, 12, 7)) - obstructions["Metal2"]).is_empty()
+
+
+def test_tiled_obstructions_cover_metal_and_spare_the_pins(tmp_path):
+    gds = build_gds(tmp_path / "qtest.gds")
+    text = write_lef(tmp_path, "--tile", "2")
+    pins, obstructions = read_lef(text)
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell("QTEST")
+    outline = db.Region(cell.bbox())
+    for layer_name, number in LAYERS.items():
+        print("checking tiles on", layer_name)
+        metal = db.Region(cell.begin_shapes_rec(layout.find_layer(db.LayerInfo(number, 0))))
+        pin_region = db.Region()
+        for layers in pins.values():
+            pin_region += layers.get(layer_name, db.Region())
+        obstruction = obstructions[layer_name]
+        assert (metal - pin_region - obstruction).is_empty()
+        assert (obstruction & pin_region).area() == 0
+        assert (obstruction - outline).is_empty()
+    assert text.count("RECT") < 60
 
 
 def test_label_without_pin_shape_fails(tmp_path):

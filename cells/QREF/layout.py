@@ -8,43 +8,49 @@ from quad import layout as row  # noqa: E402
 from quad.autolayout import AutoLayout, read_netlist  # noqa: E402
 
 HEIGHT = 100.0
-netlist = globals().get("netlist", "build/netlist/QREF.spice")
-drawing = row.Drawing("QREF", row.PAD_WIDTH, HEIGHT)
-ports, devices = read_netlist(netlist, "QREF")
-auto = AutoLayout(drawing, ports, devices)
-by_model = {}
-for name, model, nets, parameters in devices:
-    by_model.setdefault(model, []).append((name, nets, parameters))
 
-# Place the decoupling caps under the upper VCC rail, which is their top plate
-decoupling = [name for name, nets, _ in by_model["cap_cmim"] if nets[0] == "VCC"]
-for index, name in enumerate(sorted(decoupling)):
-    auto.place_cap(name, 2.0 + 25.5 * index, row.UPPER_VCC[0] + 1.0)
 
-# Place the compensation caps in two rows between the VEE and VCC rails
-inner = sorted(name for name, nets, _ in by_model["cap_cmim"] if nets[0] != "VCC")
-lower, upper = inner[: (len(inner) + 1) // 2], inner[(len(inner) + 1) // 2:]
-for index, name in enumerate(lower):
-    auto.place_cap(name, 13.0 + 21.0 * index, row.UPPER_VEE[1] + 1.7, "below")
-for index, name in enumerate(upper):
-    length = float(next(p["l"] for n, _, p in by_model["cap_cmim"] if n == name)) * 1e6
-    auto.place_cap(name, 13.0 + 21.0 * index, row.UPPER_VCC[0] - 2.4 - length, "above")
+def main():
+    netlist = globals().get("netlist", "build/netlist/QREF.spice")
+    drawing = row.Drawing("QREF", row.PAD_WIDTH, HEIGHT)
+    ports, devices = read_netlist(netlist, "QREF")
+    auto = AutoLayout(drawing, ports, devices)
+    by_model = {}
+    for name, model, nets, parameters in devices:
+        by_model.setdefault(model, []).append((name, nets, parameters))
 
-# Pack transistors with shared substrate rings, then resistors, then the tap
-transistors = [name for name, _, _ in by_model["npn13g2"]]
-resistors = [name for name, _, p in sorted(by_model["rppd"], key=lambda d: -float(d[2]["l"]))]
-top = auto.pack(transistors, 1.0, 1.0, 79.0, HEIGHT - 1.0, gap=0.3)
-top = auto.pack(resistors, 1.0, top + 1.4, 79.0, HEIGHT - 1.0, gap=0.6)
-auto.pack([name for name, _, _ in by_model["ptap1"]], 1.0, top + 1.2, 79.0, HEIGHT - 1.0)
+    # Place the decoupling caps under the upper VCC rail, which is their top plate
+    decoupling = [name for name, nets, _ in by_model["cap_cmim"] if nets[0] == "VCC"]
+    for index, name in enumerate(sorted(decoupling)):
+        auto.place_cap(name, 2.0 + 25.5 * index, row.UPPER_VCC[0] + 1.0)
 
-# Draw the row's rails, lines and straps
-drawing.lower_rails()
-drawing.upper_rails()
-drawing.signal_lines()
-drawing.band_straps()
+    # Place the compensation caps in two rows between the VEE and VCC rails
+    inner = sorted(name for name, nets, _ in by_model["cap_cmim"] if nets[0] != "VCC")
+    lower, upper = inner[: (len(inner) + 1) // 2], inner[(len(inner) + 1) // 2:]
+    for index, name in enumerate(lower):
+        auto.place_cap(name, 13.0 + 21.0 * index, row.UPPER_VEE[1] + 1.7, "below")
+    for index, name in enumerate(upper):
+        length = float(next(p["l"] for n, _, p in by_model["cap_cmim"] if n == name)) * 1e6
+        auto.place_cap(name, 13.0 + 21.0 * index, row.UPPER_VCC[0] - 2.4 - length, "above")
 
-# Route every net and stack it onto its rail or line
-auto.standard_sites(set(ports))
-auto.route(order=["VCC", "VEE"])
-auto.draw()
-drawing.write(globals().get("out", "build/gds/QREF.gds"))
+    # Pack transistors with shared substrate rings, then the tap and the resistors
+    transistors = [name for name, _, _ in by_model["npn13g2"]]
+    resistors = [name for name, _, p in sorted(by_model["rppd"], key=lambda d: -float(d[2]["l"]))]
+    taps = [name for name, _, _ in by_model["ptap1"]]
+    top = auto.pack(transistors, 1.0, 1.0, 79.0, HEIGHT - 1.0, gap=0.3)
+    auto.pack(taps + resistors, 1.0, top + 1.4, 79.0, HEIGHT - 1.0, gap=0.6)
+
+    # Draw the row's rails, lines and straps
+    drawing.lower_rails()
+    drawing.upper_rails()
+    drawing.signal_lines()
+    drawing.band_straps()
+
+    # Route every net and stack it onto its rail or line
+    auto.standard_sites(set(ports))
+    auto.route(order=["VCC", "VEE"])
+    auto.draw()
+    drawing.write(globals().get("out", "build/gds/QREF.gds"))
+
+
+row.build(main)

@@ -1,34 +1,39 @@
 # QREF schematic
 
 import math
+import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 SHEET = 260.0
-LONGEST = 38.0
+LONGEST = 10.5
 
 PORTS = ["VCC", "VEE", "VR05", "VR15", "VR25"] + [f"IREF{k}" for k in range(16)]
 
-# Currents
+# Currents and the step
 IREF = 25e-6
 EMITTER = 0.2 / IREF
 UNIT = 2 * IREF
 LOAD = 0.2 / UNIT
 
-# Bandgap, VX generator and internal bias
-BANDGAP = dict(top_left=18.7e3, top_right=17.6e3, bottom=2.14e3, feed=38e3, ratio=8)
+# Bandgap, VX generator and reference outputs
+BANDGAP = dict(diode=18.7e3, collector=17.6e3, emitter=2.14e3, start=38e3, ratio=8)
 GENERATOR = dict(supply=19.5e3, collector=26e3, follower=500.0)
 OUTPUT = 40.6e3
 
-# Replica
+# Replica cascodes
+# The drops put every cascode collector 0.65 V below VCC and the cascode base at VCC - 1.2 V.
 CASCODE_05 = 0.55 / (0.5 * UNIT)
 CASCODE_15 = 0.35 / (1.5 * UNIT)
 CASCODE_BASE = 0.7 / (2.5 * UNIT)
 
 # Reference buffers
+# VR05 has the least stage-2 headroom, so it gets the lightest stage-1 degeneration for gain.
+# VR25 gets the heaviest to hold its phase margin. The stage-2 tap balances stage 2 at each level.
 BUFFER = dict(
     replica_collector=400.0, replica_pulldown=4.3e3,
-    stage1_load=72e3, stage1_collector=19.6e3, stage1_degeneration={"05": 750.0, "15": 1.5e3, "25": 3e3}, tail_collector=12e3,
+    stage1_load=72e3, stage1_collector=19.6e3, tail_collector=12e3,
+    stage1_degeneration={"05": 750.0, "15": 1.5e3, "25": 3e3},
     stage2_load=36e3, stage2_tap={"05": 13.5e3, "15": 29e3, "25": 45e3}, stage2_lower=24e3,
     output_collector=300.0, output_pulldown=22e3,
 )
@@ -55,32 +60,34 @@ def devices():
     def capacitor(name, top, bottom, width, length):
         found.append((name, "cmim", (top, bottom), {"w": width, "l": length}))
 
-    # Bandgap core
-    resistor("RBG1", "VBG", "BGB", BANDGAP["top_left"], 0.5)
+    # Build the bandgap core and its start-up feed
+    resistor("RBG1", "VBG", "BGB", BANDGAP["diode"], 0.5)
     npn("QBG1", "BGB", "BGB", "VEE")
-    resistor("RBG2", "VBG", "BGC", BANDGAP["top_right"], 0.5)
+    resistor("RBG2", "VBG", "BGC", BANDGAP["collector"], 0.5)
     npn("QBG2", "BGC", "BGB", "BGE", BANDGAP["ratio"])
-    resistor("RBG3", "BGE", "VEE", BANDGAP["bottom"])
+    resistor("RBG3", "BGE", "VEE", BANDGAP["emitter"])
     npn("QBG3", "VBG", "BGC", "VEE")
-    resistor("RBGF", "VCC", "VBG", BANDGAP["feed"], 0.5)
+    resistor("RBGF", "VCC", "VBG", BANDGAP["start"], 0.5)
 
-    # VX generator
+    # Build the VX generator
     resistor("RSA", "VCC", "SXB", GENERATOR["supply"], 0.5)
     resistor("RSAC", "SXB", "SXC", GENERATOR["collector"], 0.5)
     npn("QSA", "SXC", "VX", "VBG")
     resistor("RQXC", "VCC", "QXC", GENERATOR["follower"])
     npn("QX", "QXC", "SXB", "VX", 2)
 
-    # Reference current outputs
+    # Add the reference current outputs
     for k in range(16):
         resistor(f"RS{k}", "VX", f"IREF{k}", OUTPUT, 0.5)
 
-    # Internal bias diode
+    # Bias the internal sources from a diode at IREF density
+    # Four emitters at 4 x IREF keep the base current of the sources on VCS from pulling the replica
+    # current more than 1 % low.
     resistor("RSB", "VX", "VCS", OUTPUT / 4, 0.5)
     npn("QB", "VCS", "VCS", "BE", 4)
     resistor("RB", "BE", "VEE", EMITTER / 4)
 
-    # Replica loads, cascodes and sources
+    # Build the replica loads, cascodes and sources
     for tag, count, cascode in (("05", 1, CASCODE_05), ("15", 3, CASCODE_15), ("25", 5, None)):
         resistor(f"RL{tag}", "VCC", f"N{tag}", LOAD)
         if cascode:
@@ -92,14 +99,17 @@ def devices():
         npn(f"QU{tag}", f"KE{tag}", "VCS", f"UE{tag}", count)
         resistor(f"RU{tag}", f"UE{tag}", "VEE", EMITTER / count)
 
-    # Reference buffers
+    # Build one buffer per reference
     b = BUFFER
     for tag in ("05", "15", "25"):
         out = f"VR{tag}"
+
+        # Follow the replica load at JF
         resistor(f"RQRC{tag}", "VCC", f"RC{tag}", b["replica_collector"])
         npn(f"QR{tag}", f"RC{tag}", f"N{tag}", f"P{tag}")
         resistor(f"RPR{tag}", f"P{tag}", "VEE", b["replica_pulldown"])
 
+        # Compare the line with the replica in stage 1
         resistor(f"RCA{tag}", "VCC", f"A{tag}", b["stage1_load"], 0.5)
         resistor(f"RCB{tag}", "VCC", f"B{tag}", b["stage1_load"], 0.5)
         resistor(f"RAS{tag}", f"A{tag}", f"AC{tag}", b["stage1_collector"], 0.5)
@@ -112,6 +122,7 @@ def devices():
         npn(f"QTA{tag}", f"TC{tag}", "VCS", f"TE{tag}")
         resistor(f"RTE{tag}", f"TE{tag}", "VEE", EMITTER, 0.5)
 
+        # Drive the output base from stage 2
         resistor(f"RCC{tag}D", "VCC", f"D{tag}", b["stage2_load"], 0.5)
         resistor(f"RCG{tag}", "VCC", f"G{tag}", b["stage2_tap"][tag], 0.5)
         resistor(f"RCH{tag}", f"G{tag}", f"H{tag}", b["stage2_lower"], 0.5)
@@ -121,32 +132,41 @@ def devices():
         npn(f"QTS{tag}", f"SC{tag}", "VCS", f"SE{tag}")
         resistor(f"RSE{tag}", f"SE{tag}", "VEE", EMITTER, 0.5)
 
-        # Miller caps on both stage-2 transistors
+        # Put Miller caps on both stage-2 transistors
         capacitor(f"CM{tag}", f"G{tag}", f"B{tag}", *MILLER)
         capacitor(f"CN{tag}", f"D{tag}", f"A{tag}", *MILLER)
 
+        # Drive and decouple the reference line
         resistor(f"RQOC{tag}", "VCC", f"OC{tag}", b["output_collector"])
         npn(f"QO{tag}", f"OC{tag}", f"G{tag}", out)
         resistor(f"RPO{tag}", out, "VEE", b["output_pulldown"], 0.5)
         capacitor(f"CD{tag}", "VCC", out, *DECOUPLING)
 
+    # Tie the substrate
     found.append(("RSUB", "ptap", ("VEE", "VEE"), {}))
     return found
 
 
-def segments(found):
-    """Split every resistor longer than LONGEST into equal segments in series."""
-    split = []
+def bent_length(resistance, width, bends):
+    """Length in um of each straight part of an rppd folded `bends` times."""
+    squares = (resistance - 70.0 / width) * (width + 0.006) / SHEET
+    corners = (1.081 * (width + 0.006) + 0.18) * bends
+    return math.floor((squares - corners) / (bends + 1) * 100 + 0.5) / 100.0
+
+
+def fold(found):
+    """Fold every resistor longer than LONGEST an odd number of times, so both heads sit at one end."""
+    folded = []
     for name, kind, nets, parameters in found:
-        if kind != "rppd" or parameters["l"] <= 40.0:
-            split.append((name, kind, nets, parameters))
+        if kind != "rppd" or parameters["l"] <= LONGEST:
+            folded.append((name, kind, nets, dict(parameters, b=0) if kind == "rppd" else parameters))
             continue
-        count = math.ceil(parameters["l"] / LONGEST)
-        length = rppd_length(parameters["value"] / count, parameters["w"])
-        chain = [nets[0]] + [f"{name}_{i}" for i in range(1, count)] + [nets[1]]
-        for i in range(count):
-            split.append((name + "ABCDEF"[i], kind, (chain[i], chain[i + 1]), dict(parameters, l=length)))
-    return split
+        bends = 1
+        while bent_length(parameters["value"], parameters["w"], bends) > LONGEST:
+            bends += 2
+        length = bent_length(parameters["value"], parameters["w"], bends)
+        folded.append((name, kind, nets, dict(parameters, l=length, b=bends)))
+    return folded
 
 
 def metres(microns):
@@ -166,11 +186,11 @@ def schematic(found):
         lines.append("C {lab_pin.sym} %d %d 0 %d {name=l%d sig_type=std_logic lab=%s}"
                      % (x, y, 0 if left else 1, labels, net))
 
-    # Ports
+    # Place the ports
     for i, port in enumerate(PORTS):
         lines.append("C {iopin.sym} %d %d 0 0 {name=p%d lab=%s}" % (-400, -600 + 40 * i, i + 1, port))
 
-    # Devices in columns by kind, ten to a row
+    # Place the devices by kind, ten to a row
     placed = {}
     origin = {"npn": 0, "rppd": 3000, "cmim": 9000, "ptap": 10000}
     for name, kind, nets, parameters in found:
@@ -186,8 +206,8 @@ def schematic(found):
             label(x + 20, y + 30, nets[2])
             label(x + 20, y, "VEE")
         elif kind == "rppd":
-            lines.append("C {sg13g2_pr/rppd.sym} %d %d 0 0 {name=%s w=%s l=%s model=rppd body=VEE spiceprefix=X b=0 m=1}"
-                         % (x, y, name, metres(parameters["w"]), metres(parameters["l"])))
+            lines.append("C {sg13g2_pr/rppd.sym} %d %d 0 0 {name=%s w=%s l=%s model=rppd body=VEE spiceprefix=X b=%d m=1}"
+                         % (x, y, name, metres(parameters["w"]), metres(parameters["l"]), parameters["b"]))
             label(x, y - 30, nets[0])
             label(x, y + 30, nets[1])
         elif kind == "cmim":
@@ -228,8 +248,9 @@ def symbol():
 
 
 if __name__ == "__main__":
-    found = segments(devices())
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
+    found = fold(devices())
     for name, text in (("QREF.sch", schematic(found)), ("QREF.sym", symbol())):
-        (HERE / name).write_text(text)
-        print(f"schematic.py: wrote cells/QREF/{name}")
+        (folder / name).write_text(text)
+        print(f"schematic.py: wrote {folder / name}")
     print(f"schematic.py: {len(found)} devices")

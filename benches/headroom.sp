@@ -1,0 +1,61 @@
+* headroom: npn13G2 limits over QREF and the QTERM follower fixture
+
+.include $ROOT/benches/follower.spice
+.include $ROOT/benches/iref_load.spice
+.options savecurrents
+
+VCC VCC 0 {vdd}
+XREF VCC 0 VR05 VR15 VR25 IREF0 IREF1 IREF2 IREF3 IREF4 IREF5 IREF6 IREF7
++ IREF8 IREF9 IREF10 IREF11 IREF12 IREF13 IREF14 IREF15 QREF
+
+* Load every reference current with a cell's bias diode
+XLOAD0 IREF0 0 iref_load
+XLOAD1 IREF1 0 iref_load
+XLOAD2 IREF2 0 iref_load
+XLOAD3 IREF3 0 iref_load
+XLOAD4 IREF4 0 iref_load
+XLOAD5 IREF5 0 iref_load
+XLOAD6 IREF6 0 iref_load
+XLOAD7 IREF7 0 iref_load
+XLOAD8 IREF8 0 iref_load
+XLOAD9 IREF9 0 iref_load
+XLOAD10 IREF10 0 iref_load
+XLOAD11 IREF11 0 iref_load
+XLOAD12 IREF12 0 iref_load
+XLOAD13 IREF13 0 iref_load
+XLOAD14 IREF14 0 iref_load
+XLOAD15 IREF15 0 iref_load
+
+* Reference-line load, switched on for the second operating point
+ILOAD05 VR05 0 DC 0
+ILOAD15 VR15 0 DC 0
+ILOAD25 VR25 0 DC 0
+
+* Follower fixture into QTERM at each of the four levels
+XFOLLOW0 VCC 0 LINE0 follower_fixture q=0
+XTERM0 LINE0 PAD0 VCC 0 QTERM
+XFOLLOW1 VCC 0 LINE1 follower_fixture q=1
+XTERM1 LINE1 PAD1 VCC 0 QTERM
+XFOLLOW2 VCC 0 LINE2 follower_fixture q=2
+XTERM2 LINE2 PAD2 VCC 0 QTERM
+XFOLLOW3 VCC 0 LINE3 follower_fixture q=3
+XTERM3 LINE3 PAD3 VCC 0 QTERM
+
+.control
+op
+echo "* headroom listing" > op_unloaded.txt
+listing e >> op_unloaded.txt
+echo "* headroom values" >> op_unloaded.txt
+print all >> op_unloaded.txt
+echo "* headroom end" >> op_unloaded.txt
+alter iload05 dc = 0.34m
+alter iload15 dc = 0.34m
+alter iload25 dc = 0.34m
+op
+echo "* headroom listing" > op_loaded.txt
+listing e >> op_loaded.txt
+echo "* headroom values" >> op_loaded.txt
+print all >> op_loaded.txt
+echo "* headroom end" >> op_loaded.txt
+.endc
+.end

@@ -1,0 +1,47 @@
+"""Level margin across a temperature difference between two chips"""
+
+import pytest
+
+import spice
+
+LOADS = "\n".join(f"XLOAD{k} IREF{k} 0 iref_load" for k in range(16))
+PORTS = " ".join(f"IREF{k}" for k in range(16))
+MARGIN_V = 0.070
+
+
+def receiver_vr05(tmp_path, temp):
+    body = f""".include {spice.ROOT}/benches/iref_load.spice
+VCC VCC 0 {{vdd}}
+XREF VCC 0 VR05 VR15 VR25 {PORTS} QREF
+{LOADS}
+.control
+op
+print v(vr05)
+.endc"""
+    output = spice.run(tmp_path / f"receiver{temp}", body, "tt", [spice.extracted("QREF")], temp=temp)
+    return spice.values(output, "v(vr05)")[0]
+
+
+def transmitter_level(tmp_path, temp):
+    body = f""".include {spice.ROOT}/benches/follower.spice
+VCC VCC 0 {{vdd}}
+XFOLLOW VCC 0 OUT follower_fixture q=0
+.control
+op
+print v(out)
+.endc"""
+    output = spice.run(tmp_path / f"transmitter{temp}", body, "tt", temp=temp)
+    return spice.values(output, "v(out)")[0]
+
+
+def test_margin_holds_at_one_temperature(tmp_path):
+    margin = transmitter_level(tmp_path, 25) - receiver_vr05(tmp_path, 25)
+    print(f"q = 0 above VR05, both at 25 C: {margin * 1e3:.1f} mV")
+    assert margin >= MARGIN_V
+
+
+@pytest.mark.xfail(strict=True, reason="listed as junctionquad:case:3 in signoff/pending: no margin is budgeted for a temperature difference between chips")
+def test_margin_holds_with_receiver_60_kelvin_hotter(tmp_path):
+    margin = transmitter_level(tmp_path, 25) - receiver_vr05(tmp_path, 85)
+    print(f"q = 0 above VR05, transmitter at 25 C and receiver at 85 C: {margin * 1e3:.1f} mV")
+    assert margin >= MARGIN_V
