@@ -76,18 +76,25 @@ def neighbours(grid, node):
             yield (LAYERS[other], i, j), VIA
 
 
+def bounds(nodes):
+    columns = [node[1] for node in nodes]
+    rows = [node[2] for node in nodes]
+    return min(columns), max(columns), min(rows), max(rows)
+
+
 def route(grid, net, sources, targets, limit=400000):
     """Cheapest path from any source node to any target node, over nodes the net may use."""
     targets = set(targets)
     if not targets:
         raise RoutingError(f"{net} has nowhere to go")
-    target_points = [(i, j) for _, i, j in targets]
+    low_i, high_i, low_j, high_j = bounds(targets)
 
     def guess(node):
-        return min(abs(node[1] - i) + abs(node[2] - j) for i, j in target_points[:64])
+        """Distance to the targets' bounding box, which never overestimates."""
+        return max(low_i - node[1], 0, node[1] - high_i) + max(low_j - node[2], 0, node[2] - high_j)
 
     queue, cost, parent = [], {}, {}
-    for node in sources:
+    for node in sorted(sources):
         if grid.free(node, net):
             cost[node] = 0.0
             parent[node] = None
@@ -136,7 +143,9 @@ def route_net(grid, net, terminals, sites=()):
             grid.claim(node, net)
     while pending:
         # Join the terminal nearest the tree first
-        pending.sort(key=lambda nodes: min(abs(a[1] - b[1]) + abs(a[2] - b[2]) for a in nodes for b in list(tree)[:200]))
+        low_i, high_i, low_j, high_j = bounds(tree)
+        pending.sort(key=lambda nodes: min(max(low_i - i, 0, i - high_i) + max(low_j - j, 0, j - high_j)
+                                           for _, i, j in nodes))
         nodes = pending.pop(0)
         path = route(grid, net, nodes, tree)
         for node in path:
