@@ -185,31 +185,11 @@ class AutoLayout:
         self.lines = {}
         self.plates = []
         self.implants = []
+        self.extra = {}
+        self.manual = set()
 
     def snap_up(self, value, origin):
         return origin + math.ceil((value - origin) / PITCH - 1e-9) * PITCH
-
-    def place_rows(self, rows, x_start, y_start, x_end):
-        """Shelf placement: each row is a list of device names laid left to right."""
-        by_name = {device.name.lower(): device for device in self.devices}
-        y = y_start
-        placed = []
-        for names in rows:
-            x = x_start
-            height = 0.0
-            for name in names:
-                device = by_name.pop(name.lower())
-                width, tall, (left, below) = device.size
-                origin_x = self.snap_up(x + left, self.grid.x0)
-                origin_y = self.snap_up(y + below, self.grid.y0)
-                if origin_x - left + width > x_end:
-                    raise SystemExit(f"row with {name} runs past x = {x_end}")
-                draw_device(self.drawing, self.grid, device, origin_x, origin_y)
-                x = origin_x - left + width + GAP
-                height = max(height, origin_y - below + tall - y)
-                placed.append(device)
-            y += height + GAP
-        return y
 
     def pack(self, names, x_start, y_start, x_end, y_end, gap=GAP):
         """Shelf placement in rows from the bottom, wrapping to a new row where one is full."""
@@ -340,6 +320,33 @@ class AutoLayout:
     def snap_down(self, value, origin):
         return origin + math.floor((value - origin) / PITCH + 1e-9) * PITCH
 
+    def claim_metal(self, layer, box, net):
+        """Hand-drawn metal of a net: its nodes become one terminal, the nodes near it are blocked."""
+        x1, y1, x2, y2 = box
+        nodes = set()
+        for i in range(self.grid.columns):
+            for j in range(self.grid.rows):
+                x, y = self.grid.xy(i, j)
+                if not (x1 - PAD / 2 - HALO < x < x2 + PAD / 2 + HALO and y1 - PAD / 2 - HALO < y < y2 + PAD / 2 + HALO):
+                    continue
+                node = (layer, i, j)
+                if net and x1 <= x - PAD / 2 and x + PAD / 2 <= x2 and y1 <= y - PAD / 2 and y + PAD / 2 <= y2:
+                    self.grid.claim(node, net)
+                    nodes.add(node)
+                elif self.grid.owner.get(node) is None:
+                    self.grid.block(*node)
+        if net and nodes:
+            self.extra.setdefault(net, []).append(nodes)
+        return nodes
+
+    def edge_pin(self, net, x, y, top_edge):
+        """A Metal2 pin on the cell's top or bottom edge, with its node for the router."""
+        node = ("M2",) + self.grid.index(x, y)
+        self.grid.claim(node, net)
+        self.extra.setdefault(net, []).append({node})
+        edge = self.drawing.height if top_edge else 0.0
+        self.drawing.pin(net, "M2", x - PAD / 2, min(y - PAD / 2, edge), x + PAD / 2, max(y + PAD / 2, edge))
+
     def remaining(self):
         placed = {device.name for device in self.devices if device.terminals}
         return [device.name for device in self.devices if device.name not in placed]
@@ -355,12 +362,22 @@ class AutoLayout:
                 if x1 <= x <= x2 and y1 <= y <= y2:
                     sites.add((layer, i, j))
 
+    def finish(self, out):
+        """Route every net, stack each onto its rail or line, and write the GDS."""
+        self.standard_sites(set(self.ports))
+        self.route(order=["VCC", "VEE"])
+        self.draw()
+        self.drawing.write(out)
+
     def route(self, order=(), attempts=12):
         """Route every net; a net that finds no path moves ahead of the others and all start again."""
         nets = {}
         for device in self.devices:
             for net, node, key in device.terminals:
                 nets.setdefault(net, {}).setdefault((device.name, key), set()).add(node)
+        for net, groups in self.extra.items():
+            for index, nodes in enumerate(groups):
+                nets.setdefault(net, {})[("extra", index)] = set(nodes)
         first = list(order)
         start = dict(self.grid.owner)
         for attempt in range(attempts):

@@ -30,6 +30,7 @@ BOUNDARY = (189, 0)
 # Row plan: heights in um from the pad edge of the row
 PAD_WIDTH, PAD_HEIGHT, PAD_PIN_X = pad_geometry()
 QTERM_HEIGHT = 30.0
+TERMINATION_WIDTH = 16.0
 LOWER_VEE = (1.0, 13.0)
 LOWER_VCC = (17.0, 29.0)
 UPPER_VEE = (31.0, 45.0)
@@ -55,6 +56,12 @@ def build(body):
         sys.stdout.flush()
         sys.stderr.flush()
         os._exit(1)
+
+
+def follower_edge():
+    """The x range of the follower pin between QTERM and QENC2, centred on the pad's pin."""
+    centre = (PAD_PIN_X[0] + PAD_PIN_X[1]) / 2
+    return centre - TERMINATION_WIDTH / 2, centre + TERMINATION_WIDTH / 2
 
 
 def iref_line(index):

@@ -158,46 +158,42 @@ def test_pins_carry_their_rectangles(tmp_path):
     assert text.count("DIRECTION INOUT ;") == 3
 
 
-def test_obstructions_cover_the_rest_of_the_metal(tmp_path):
+def layers_of(tmp_path, tile):
+    """Drawn metal, pin shapes and obstructions on each layer, from a LEF written with a tile size."""
     gds = build_gds(tmp_path / "qtest.gds")
-    text = write_lef(tmp_path, "--tile", "0")
+    text = write_lef(tmp_path, "--tile", tile)
     pins, obstructions = read_lef(text)
-
     layout = db.Layout()
     layout.read(str(gds))
     cell = layout.cell("QTEST")
+    found = {}
     for layer_name, number in LAYERS.items():
-        print("checking", layer_name)
         metal = db.Region(cell.begin_shapes_rec(layout.find_layer(db.LayerInfo(number, 0))))
         pin_region = db.Region()
         for layers in pins.values():
             pin_region += layers.get(layer_name, db.Region())
-        obstruction = obstructions[layer_name]
+        found[layer_name] = (metal, pin_region, obstructions[layer_name])
+    # Keep the layout alive with its regions, which read their shapes from it
+    return text, found, db.Region(cell.bbox()), layout
+
+
+def test_obstructions_cover_the_rest_of_the_metal(tmp_path):
+    text, found, _, _ = layers_of(tmp_path, "0")
+    for layer_name, (metal, pin_region, obstruction) in found.items():
+        print("checking", layer_name)
         assert (metal - pin_region - obstruction).is_empty()
         assert (obstruction & pin_region).area() == 0
         assert (obstruction - metal).is_empty()
 
     # check the subcell polygon and the unlabelled pin shape are obstructions
     assert "POLYGON 12.000 1.000 12.000 2.000 14.000 2.000 13.000 1.000 ;" in text
-    assert (db.Region(box(10, 5, 12, 7)) - obstructions["Metal2"]).is_empty()
+    assert (db.Region(box(10, 5, 12, 7)) - found["Metal2"][2]).is_empty()
 
 
 def test_tiled_obstructions_cover_metal_and_spare_the_pins(tmp_path):
-    gds = build_gds(tmp_path / "qtest.gds")
-    text = write_lef(tmp_path, "--tile", "2")
-    pins, obstructions = read_lef(text)
-
-    layout = db.Layout()
-    layout.read(str(gds))
-    cell = layout.cell("QTEST")
-    outline = db.Region(cell.bbox())
-    for layer_name, number in LAYERS.items():
+    text, found, outline, _ = layers_of(tmp_path, "2")
+    for layer_name, (metal, pin_region, obstruction) in found.items():
         print("checking tiles on", layer_name)
-        metal = db.Region(cell.begin_shapes_rec(layout.find_layer(db.LayerInfo(number, 0))))
-        pin_region = db.Region()
-        for layers in pins.values():
-            pin_region += layers.get(layer_name, db.Region())
-        obstruction = obstructions[layer_name]
         assert (metal - pin_region - obstruction).is_empty()
         assert (obstruction & pin_region).area() == 0
         assert (obstruction - outline).is_empty()

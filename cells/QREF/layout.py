@@ -47,10 +47,7 @@ def main():
     drawing.band_straps()
 
     # Route every net and stack it onto its rail or line
-    auto.standard_sites(set(ports))
-    auto.route(order=["VCC", "VEE"])
-    auto.draw()
-    drawing.write(globals().get("out", "build/gds/QREF.gds"))
+    auto.finish(globals().get("out", "build/gds/QREF.gds"))
 
 
 row.build(main)

@@ -4,20 +4,19 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from quad.layout import Drawing, PAD_WIDTH, PAD_PIN_X, QTERM_HEIGHT, build  # noqa: E402
+from quad.layout import Drawing, PAD_WIDTH, QTERM_HEIGHT, TERMINATION_WIDTH, build, follower_edge  # noqa: E402
 
 # Termination resistor, about 41 Ohm with 16 um of width for the line's edge current
-WIDTH, LENGTH = 16.0, 2.25
+LENGTH = 2.25
 
 
 def main():
     drawing = Drawing("QTERM", PAD_WIDTH, QTERM_HEIGHT)
-    centre = (PAD_PIN_X[0] + PAD_PIN_X[1]) / 2
-    left, right = centre - WIDTH / 2, centre + WIDTH / 2
+    left, right = follower_edge()
 
     # Place the resistor between the rails' bands
     bottom = 14.0
-    resistor = drawing.place("rppd", {"w": f"{WIDTH}u", "l": f"{LENGTH}u", "b": 0}, left, bottom)
+    resistor = drawing.place("rppd", {"w": f"{TERMINATION_WIDTH}u", "l": f"{LENGTH}u", "b": 0}, left, bottom)
     low, high = resistor.pins["M1"]
 
     # Strap the pad side down to the pad edge
