@@ -1,4 +1,4 @@
-* headroom: npn13G2 limits over QREF and the QTERM follower fixture
+* headroom: npn13G2 limits over QREF, QENC2 and the QTERM follower fixture
 
 .include $ROOT/benches/follower.spice
 .include $ROOT/benches/iref_load.spice
@@ -8,11 +8,7 @@ VCC VCC 0 {vdd}
 XREF VCC 0 VR05 VR15 VR25 IREF0 IREF1 IREF2 IREF3 IREF4 IREF5 IREF6 IREF7
 + IREF8 IREF9 IREF10 IREF11 IREF12 IREF13 IREF14 IREF15 QREF
 
-* Load every reference current with a cell's bias diode
-XLOAD0 IREF0 0 iref_load
-XLOAD1 IREF1 0 iref_load
-XLOAD2 IREF2 0 iref_load
-XLOAD3 IREF3 0 iref_load
+* Load the reference currents that no encoder takes with a cell's bias diode
 XLOAD4 IREF4 0 iref_load
 XLOAD5 IREF5 0 iref_load
 XLOAD6 IREF6 0 iref_load
@@ -25,6 +21,28 @@ XLOAD12 IREF12 0 iref_load
 XLOAD13 IREF13 0 iref_load
 XLOAD14 IREF14 0 iref_load
 XLOAD15 IREF15 0 iref_load
+
+* QENC2 in each input state into its own QTERM, pad open
+VB1_0_0 ENC_B1_0_B0_0_B1 VR05 DC -0.1
+VB0_0_0 ENC_B1_0_B0_0_B0 VR05 DC -0.1
+XENC_B1_0_B0_0 VCC 0 ENC_B1_0_B0_0_B1 ENC_B1_0_B0_0_B0 ENC_B1_0_B0_0_OUT IREF0 VR05 VR15 VR25 IREF0 IREF1 IREF2 IREF3
++ IREF4 IREF5 IREF6 IREF7 IREF8 IREF9 IREF10 IREF11 IREF12 IREF13 IREF14 IREF15 QENC2
+XTERM_B1_0_B0_0 ENC_B1_0_B0_0_OUT ENC_B1_0_B0_0_PAD VCC 0 QTERM
+VB1_0_1 ENC_B1_0_B0_1_B1 VR05 DC -0.1
+VB0_0_1 ENC_B1_0_B0_1_B0 VR05 DC 0.1
+XENC_B1_0_B0_1 VCC 0 ENC_B1_0_B0_1_B1 ENC_B1_0_B0_1_B0 ENC_B1_0_B0_1_OUT IREF1 VR05 VR15 VR25 IREF0 IREF1 IREF2 IREF3
++ IREF4 IREF5 IREF6 IREF7 IREF8 IREF9 IREF10 IREF11 IREF12 IREF13 IREF14 IREF15 QENC2
+XTERM_B1_0_B0_1 ENC_B1_0_B0_1_OUT ENC_B1_0_B0_1_PAD VCC 0 QTERM
+VB1_1_0 ENC_B1_1_B0_0_B1 VR05 DC 0.1
+VB0_1_0 ENC_B1_1_B0_0_B0 VR05 DC -0.1
+XENC_B1_1_B0_0 VCC 0 ENC_B1_1_B0_0_B1 ENC_B1_1_B0_0_B0 ENC_B1_1_B0_0_OUT IREF2 VR05 VR15 VR25 IREF0 IREF1 IREF2 IREF3
++ IREF4 IREF5 IREF6 IREF7 IREF8 IREF9 IREF10 IREF11 IREF12 IREF13 IREF14 IREF15 QENC2
+XTERM_B1_1_B0_0 ENC_B1_1_B0_0_OUT ENC_B1_1_B0_0_PAD VCC 0 QTERM
+VB1_1_1 ENC_B1_1_B0_1_B1 VR05 DC 0.1
+VB0_1_1 ENC_B1_1_B0_1_B0 VR05 DC 0.1
+XENC_B1_1_B0_1 VCC 0 ENC_B1_1_B0_1_B1 ENC_B1_1_B0_1_B0 ENC_B1_1_B0_1_OUT IREF3 VR05 VR15 VR25 IREF0 IREF1 IREF2 IREF3
++ IREF4 IREF5 IREF6 IREF7 IREF8 IREF9 IREF10 IREF11 IREF12 IREF13 IREF14 IREF15 QENC2
+XTERM_B1_1_B0_1 ENC_B1_1_B0_1_OUT ENC_B1_1_B0_1_PAD VCC 0 QTERM
 
 * Reference-line load, switched on for the second operating point
 ILOAD05 VR05 0 DC 0

@@ -26,17 +26,17 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - serious
      - Followers ran at several times the planned density. Binary 0 sat too close to VR05, and QREF's replicas and QENC2 both went over their current budgets.
      - Every follower that is compared with a QREF reference runs at one density, JF. Binary levels are defined as VR05 ± ΔV/2, and QENC2's 12 mA includes the constant pull-down.
-     - the headroom bench for the QTERM follower fixture (ic_emitter_max_ma); binary levels by dec_dc with QDEC2 (listed in signoff/pending); QREF's replica followers at JF in the qref bench.
+     - QENC2's follower is two Nx=8 devices at about 0.5 mA an emitter over a 290 Ohm pull-down (7.7 mA at q = 0 at ss, above the 6.3 mA a full-scale falling step draws there), and enc_dc's icc_ma holds QENC2 at 10.7 mA at tt; the headroom bench's ic_emitter_max_ma covers it in all four states; binary levels by dec_dc with QDEC2 (listed in signoff/pending); QREF's replica followers at JF in the qref bench.
    * - R4. Step at the pad too small at ss
      - serious
      - The follower's VBE moved with each level into the termination and base current loaded RL. At ss the step at the pad fell below the 0.17 V limit.
      - The follower's current is constant and the step is defined at the pad. Every hand check of the step uses I RL times the follower's measured gain.
-     - enc_dc with QENC2 and the step cross-check test (listed in signoff/pending).
+     - enc_dc's step_min_v and step_max_v on the extracted QENC2 at tt and ss, and tests/test_qenc2_step.py, which compares each step at the pad with I RL times the follower's measured gain.
    * - R5. Vce limit at the top of the supply range
      - serious
      - At the top of the supply range the simple current source under the weighted switches went over the 1.5 V Vce limit, and no corner looked at high VCC.
      - The weighted switches and the VR25 comparator use split tails. The ff corner binds the device limits, and 3.6 V at 125 °C is later work.
-     - the headroom bench at the ff corner (3.6 V, -40 C) for QREF and the QTERM follower fixture; QENC2 and QDEC2 split tails with their issues (listed in signoff/pending).
+     - the headroom bench at the ff corner (3.6 V, -40 C) for QREF, QENC2 in all four input states (whose weighted switches stand on cascodes QK1 and QK0) and the QTERM follower fixture; QDEC2's VR25 split tail with its issue (listed in signoff/pending).
    * - R6. Rail drop across a group of eight links
      - serious
      - A narrow rail fed at the centre left the farthest cell well off QREF. A shared tail bias also made that cell's tails weak, which shrank its step and its margins.
@@ -51,7 +51,7 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - serious
      - A cell standing on the 30 um QTERM and a cell starting at the pad edge put rails of equal local height 30 um apart, so LVS of QARRAY would find them open.
      - Rail heights are measured from the pad edge of the row, and QTERM stands under QENC2.
-     - row heights measured from the pad edge of the row, set once in quad/layout.py and used by every layout script; QARRAY's LVS (listed in signoff/pending).
+     - row heights measured from the pad edge of the row, set once in quad/layout.py and used by every layout script; QENC2 is drawn with its rails 30 um lower in its own coordinates; QARRAY's LVS (listed in signoff/pending).
    * - R9. Rate rule reporting the first failing rate
      - minor
      - With every rung up to 4 Gbaud passing and 5 Gbaud failing, the old wording reported 5 Gbaud.
@@ -61,7 +61,7 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - minor
      - A 2 I source drawn as one emitter with half the emitter resistance gave well under 2 I, which shrank the step from q = 1 to q = 2.
      - Every current source is drawn at one density, with Nx in proportion to its current.
-     - QREF's replica sources drawn at one density (emitter counts 1, 3, 5), checked by the qref bench's reference spacing and the test tests/test_qref_spacing.py.
+     - QREF's replica sources drawn at one density (emitter counts 1, 3, 5), checked by tests/test_qref_spacing.py; QENC2's switch tails fed by Nx=10 sources at IREF an emitter, two for I and four for 2 I, checked by tests/test_qenc2_step.py.
    * - R11. Base current moving the references
      - minor
      - The base current of sixteen cells on a simple follower driver moved VR25 by more than the 5 mV allowed.
@@ -97,16 +97,16 @@ These cases were found by reading the fixed plan and the specification against e
      - What is done
    * - 1\. Abutted copies of one cell are identical, so lines that run straight across cannot give each copy a reference current of its own.
      - not built yet
-     - QREF drives sixteen separate lines, IREF0 to IREF15, at fixed row heights through every cell. The array script will place a via that connects each QENC2 and QDEC2 instance to its own line. LVS and the group bench on an array with two cells of each kind are listed in signoff/pending.
+     - QREF drives sixteen separate lines, IREF0 to IREF15, at fixed row heights through every cell. QENC2 brings its bias input IREF out on a Metal3 strap that crosses all sixteen lines, so the array script can place one via for each instance. LVS and the group bench on an array with two cells of each kind are listed in signoff/pending.
    * - 2\. When eight links switch together, the line current in the VCC bond wire bounces the supply by more than the level margin.
      - not built yet
      - QREF decouples each reference to VCC with cap_cmim, so the references follow VCC. The supply and ground bond wires and eight links switching together go into the loop bench, listed in signoff/pending.
    * - 3\. A link between two chips on one board supply leaves no margin for the temperature difference between them.
      - still open, listed
-     - tests/test_temperature_offset.py puts the follower fixture at 25 °C and the extracted QREF at 85 °C. The q = 0 level then stands 55.6 mV above VR05, against 103.1 mV at one temperature, which is under the 70 mV that enc_margin asks. The test stays in as an expected failure. Two QARRAY copies, each with its own VCC and temperature, and a stated temperature difference in the datasheet are listed in signoff/pending.
+     - tests/test_temperature_offset.py puts the extracted QENC2 on its own QREF at 25 °C and the receiving QREF at 85 °C. The q = 0 level then stands 51.7 mV above VR05, against 99.3 mV at one temperature, which is under the 70 mV that enc_margin asks. The test stays in as an expected failure. Two QARRAY copies, each with its own VCC and temperature, and a stated temperature difference in the datasheet are listed in signoff/pending.
    * - 4\. QTERM cannot keep the follower's short-circuit current under the emitter limit.
      - still open, listed
-     - QTERM's resistance is fixed by the 50 Ohm match at about 41 Ohm, so the short-circuit current must be limited in QENC2's follower. tests/test_short_circuit.py shorts the pad to VEE at ff with the follower fixture: 48.8 mA flows into the short, 3.24 mA an emitter. The test stays in as an expected failure until QENC2's follower limits the current.
+     - QTERM's resistance is fixed by the 50 Ohm match at about 41 Ohm, so the limit belongs in QENC2's follower. QENC2 has a limit transistor (QLIM) that pulls the summing node down once the follower current drops FC a VBE under its base. tests/test_short_circuit.py shorts the pad to VEE at ff with the extracted QENC2: 43.1 mA flows into the short, 3.08 mA an emitter against 3 mA, because QLIM saturates and the collector resistor cannot grow without breaking the follower's Vcb. The test stays in as an expected failure.
    * - 5\. A single QTAP cannot feed a full group within the 10 mV VCC drop.
      - not built yet
      - The row carries VCC on TopMetal2 over TopMetal1 in two bands (17 to 29 um and 71 to 99 um from the pad edge, 40 um in all) and VEE in two TopMetal1 bands. With the sheet resistance of the kit's tech LEF (0.0145 Ohm for TopMetal2, 0.021 Ohm for TopMetal1), a hand calculation gives about 22 mV over a full group of 1360 um and 150 mA fed from one end, and about 5.5 mV with a QTAP at each end. QTAP and the group bench are listed in signoff/pending.

@@ -267,7 +267,8 @@ class AutoLayout:
         device = next(device for device in self.devices if device.name.lower() == name.lower())
         top_net, bottom_net = device.nets[0], device.nets[1]
         width, length = micron(device.parameters["w"]), micron(device.parameters["l"])
-        self.drawing.place("cmim", {"w": f"{width}u", "l": f"{length}u"}, x, y)
+        placed = self.drawing.place("cmim", {"w": f"{width}u", "l": f"{length}u"}, x, y)
+        plate = placed.cell.dbbox(self.drawing.layout.layer(row.METAL["TM1"], 0)).transformed(placed.trans)
         box = self.drawing.box
         if access == "right":
             if top_net != "VCC":
@@ -295,8 +296,9 @@ class AutoLayout:
         # well clear of the MIM (MIM.e), then down to its own Metal5 pad and a node
         top_x = self.snap_down(x - 2.25, self.grid.x0)
         top_y = self.snap_down(y + 1.3, self.grid.y0) if access == "below" else self.snap_down(y + length - 1.0, self.grid.y0)
-        inner_x = x + 1.4
-        inner_y = min(max(top_y, y + 0.95), y + length - 0.95)
+        # Keep TopVia2 0.5 um inside the plate's own TopMetal1, which the PCell may draw inset
+        inner_x = plate.left + 0.95
+        inner_y = min(max(top_y, plate.bottom + 0.95), plate.top - 0.95)
         box("TM1", top_x - 0.95, top_y - 0.95, top_x + 0.95, top_y + 0.95)
         box("TM2", top_x - 1.0, top_y - 1.0, inner_x + 1.0, top_y + 1.0)
         if abs(inner_y - top_y) > 1e-6:

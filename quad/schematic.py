@@ -35,6 +35,22 @@ def fold(found):
     return folded
 
 
+class Devices(list):
+    """A cell's devices as (name, kind, nets, parameters), nets in C B E or P M order."""
+
+    def npn(self, name, collector, base, emitter, count=1):
+        self.append((name, "npn", (collector, base, emitter), {"Nx": count}))
+
+    def resistor(self, name, plus, minus, value, width=1.0):
+        self.append((name, "rppd", (plus, minus), {"w": width, "l": rppd_length(value, width), "value": value}))
+
+    def capacitor(self, name, top, bottom, width, length):
+        self.append((name, "cmim", (top, bottom), {"w": width, "l": length}))
+
+    def tap(self, name):
+        self.append((name, "ptap", ("VEE", "VEE"), {}))
+
+
 def metres(microns):
     return ("%.2f" % microns).rstrip("0").rstrip(".") + "e-6"
 

@@ -15,6 +15,20 @@ CORNERS = {
 }
 
 
+def rppd_ohm(width, length, bends=0):
+    """The kit's rppd value, as its symbol writes it, for a resistor folded `bends` times."""
+    effective = (bends + 1) * length + (1.081 * (width + 6e-9) + 0.18e-6) * bends
+    return 70e-6 / width + 260.0 * effective / (width + 6e-9)
+
+
+def netlist_resistor(cell, name):
+    """The value of one rppd of a cell's xschem netlist."""
+    text = (ROOT / "build" / "netlist" / f"{cell}.spice").read_text()
+    match = re.search(rf"(?im)^X{name} .* rppd w=([\d.e-]+) l=([\d.e-]+) m=1 b=(\d+)", text)
+    assert match, f"no rppd X{name} in the {cell} netlist"
+    return rppd_ohm(float(match[1]), float(match[2]), int(match[3]))
+
+
 def extracted(cell):
     path = ROOT / "build" / "extracted" / f"{cell}.spice"
     assert path.is_file(), f"{path} is missing: run make extracted first"

@@ -1,7 +1,6 @@
 """QREF reference spacing against the replica's unit current times its load"""
 
 import math
-import re
 
 import spice
 
@@ -14,12 +13,7 @@ PORTS = " ".join(f"IREF{k}" for k in range(16))
 
 def load_resistance():
     """The replica load RL05 from the schematic netlist, by the kit's rppd formula."""
-    text = (spice.ROOT / "build" / "netlist" / "QREF.spice").read_text()
-    match = re.search(r"(?im)^XRL05 .* rppd w=([\d.e-]+) l=([\d.e-]+) m=1 b=(\d+)", text)
-    assert match, "no XRL05 in the QREF netlist"
-    width, length, bends = float(match[1]), float(match[2]), int(match[3])
-    effective = (bends + 1) * length + (1.081 * (width + 6e-9) + 0.18e-6) * bends
-    return 70e-6 / width + 260.0 * effective / (width + 6e-9)
+    return spice.netlist_resistor("QREF", "RL05")
 
 
 def simulate(tmp_path):

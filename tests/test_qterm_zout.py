@@ -7,16 +7,11 @@ import spice
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 
 
-def rppd_ohm(width, length):
-    """The kit's rppd value for a straight resistor, as its symbol writes it."""
-    return 70.0e-6 / width + 260.0 * length / (width + 6.0e-9)
-
-
 def qterm_resistor():
     text = (spice.ROOT / "cells" / "QTERM" / "QTERM.sch").read_text()
     match = re.search(r"rppd\.sym\}.*?\bw=([\d.e-]+) l=([\d.e-]+)", text)
     assert match, "QTERM.sch has no rppd with w and l"
-    return rppd_ohm(float(match[1]), float(match[2]))
+    return spice.rppd_ohm(float(match[1]), float(match[2]))
 
 
 def hand_zout(emitter_current, temp=25.0):

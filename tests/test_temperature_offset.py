@@ -23,15 +23,13 @@ print v(vr05)
 
 
 def transmitter_level(tmp_path, temp):
-    body = f""".include {spice.ROOT}/benches/follower.spice
-VCC VCC 0 {{vdd}}
-XFOLLOW VCC 0 OUT follower_fixture q=0
-.control
-op
-print v(out)
-.endc"""
-    output = spice.run(tmp_path / f"transmitter{temp}", body, "tt", temp=temp)
-    return spice.values(output, "v(out)")[0]
+    """The q = 0 level at the pad of QENC2 on its own chip's QREF."""
+    deck = (spice.ROOT / "tests" / "cases" / "short_circuit.sp").read_text().replace("$ROOT", str(spice.ROOT))
+    lines = [line for line in deck.splitlines()[1:] if not line.startswith("VSHORT")]
+    body = "\n".join(lines + [".control", "op", "print v(pad)", ".endc"])
+    cells = [spice.extracted(cell) for cell in ("QREF", "QENC2", "QTERM")]
+    output = spice.run(tmp_path / f"transmitter{temp}", body, "tt", cells, temp=temp)
+    return spice.values(output, "v(pad)")[0]
 
 
 def test_margin_holds_at_one_temperature(tmp_path):

@@ -14,6 +14,7 @@ FOLLOWER_X = (22.0, 41.8)
 COLLECTOR_X = 25.0
 PULLDOWN_X = 60.0
 IREF_TAP_X = 78.4
+CAP_X = 42.0
 INPUT_X = {"B1": 24.4, "B0": 56.2}
 
 
@@ -122,6 +123,12 @@ def main():
 
     # Draw the follower corner by hand
     top = follower(auto, by_name)
+
+    # Stand the bias decoupling cap between the VEE and VCC rails, clear of the VCC strap
+    for name, model, nets, parameters in devices:
+        if model == "cap_cmim":
+            auto.place_cap(name, CAP_X, row.UPPER_VEE[1] - OFFSET + 1.7, "below")
+            auto.manual.add(name)
 
     # Put the inputs on the top edge and the bias input on a strap across the IREF lines
     for net, x in INPUT_X.items():

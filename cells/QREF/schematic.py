@@ -5,7 +5,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1]))
-from quad.schematic import fold, rppd_length, write  # noqa: E402
+from quad.schematic import Devices, fold, write  # noqa: E402
 
 PORTS = ["VCC", "VEE", "VR05", "VR15", "VR25"] + [f"IREF{k}" for k in range(16)]
 
@@ -42,16 +42,8 @@ DECOUPLING = (22.0, 26.0)
 
 def devices():
     """Every device as (name, kind, nets, parameters), nets in C B E or P M order."""
-    found = []
-
-    def npn(name, collector, base, emitter, count=1):
-        found.append((name, "npn", (collector, base, emitter), {"Nx": count}))
-
-    def resistor(name, plus, minus, value, width=1.0):
-        found.append((name, "rppd", (plus, minus), {"w": width, "l": rppd_length(value, width), "value": value}))
-
-    def capacitor(name, top, bottom, width, length):
-        found.append((name, "cmim", (top, bottom), {"w": width, "l": length}))
+    found = Devices()
+    npn, resistor, capacitor = found.npn, found.resistor, found.capacitor
 
     # Build the bandgap core and its start-up feed
     resistor("RBG1", "VBG", "BGB", BANDGAP["diode"], 0.5)
@@ -136,7 +128,7 @@ def devices():
         capacitor(f"CD{tag}", "VCC", out, *DECOUPLING)
 
     # Tie the substrate
-    found.append(("RSUB", "ptap", ("VEE", "VEE"), {}))
+    found.tap("RSUB")
     return found
 
 
