@@ -349,6 +349,18 @@ class AutoLayout:
         edge = self.drawing.height if top_edge else 0.0
         self.drawing.pin(net, "M2", x - PAD / 2, min(y - PAD / 2, edge), x + PAD / 2, max(y + PAD / 2, edge))
 
+    def iref_tap(self, x):
+        """The cell's bias input IREF on a Metal3 strap across all sixteen IREF lines.
+
+        The array places one via where the strap crosses the line of this instance.
+        """
+        offset = self.drawing.offset
+        low = row.IREF_FIRST - offset - 0.6
+        high = row.iref_line(row.GROUP - 1)[1] - offset + 0.6
+        self.drawing.box("M3", x - 0.15, low, x + 0.15, high)
+        self.drawing.pin("IREF", "M3", x - 0.15, low, x + 0.15, low + 0.6)
+        self.claim_metal("M3", (x - 0.2, low, x + 0.2, high), "IREF")
+
     def remaining(self):
         placed = {device.name for device in self.devices if device.terminals}
         return [device.name for device in self.devices if device.name not in placed]

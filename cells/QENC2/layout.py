@@ -133,11 +133,7 @@ def main():
     # Put the inputs on the top edge and the bias input on a strap across the IREF lines
     for net, x in INPUT_X.items():
         auto.edge_pin(net, x, HEIGHT - 0.6, top_edge=True)
-    low = row.IREF_FIRST - OFFSET - 0.6
-    high = row.iref_line(row.GROUP - 1)[1] - OFFSET + 0.6
-    drawing.box("M3", IREF_TAP_X - 0.15, low, IREF_TAP_X + 0.15, high)
-    drawing.pin("IREF", "M3", IREF_TAP_X - 0.15, low, IREF_TAP_X + 0.15, low + 0.6)
-    auto.claim_metal("M3", (IREF_TAP_X - 0.2, low, IREF_TAP_X + 0.2, high), "IREF")
+    auto.iref_tap(IREF_TAP_X)
 
     # Pack the other transistors, then taps and resistors, above the follower corner
     placed = {device.name for device in auto.devices if device.terminals} | auto.manual

@@ -1,0 +1,56 @@
+# QDEC2 layout
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from quad import layout as row  # noqa: E402
+from quad.autolayout import AutoLayout, micron, read_netlist  # noqa: E402
+
+HEIGHT = 100.0
+IREF_TAP_X = 78.4
+OUTPUT_X = {"B1": 24.4, "B0": 56.2}
+
+
+def main():
+    netlist = globals().get("netlist", "build/netlist/QDEC2.spice")
+    drawing = row.Drawing("QDEC2", row.PAD_WIDTH, HEIGHT)
+    ports, devices = read_netlist(netlist, "QDEC2")
+    auto = AutoLayout(drawing, ports, devices)
+
+    # Take Q from the receiving pad's pin, which meets the cell's bottom edge on Metal2
+    left, right = row.PAD_PIN_X
+    drawing.pin("Q", "M2", left, 0.0, right, 1.2)
+    auto.claim_metal("M2", (left, 0.0, right, 1.2), "Q")
+
+    # Put the outputs on the top edge and the bias input on a strap across the IREF lines
+    for net, x in OUTPUT_X.items():
+        auto.edge_pin(net, x, HEIGHT - 0.6, top_edge=True)
+    auto.iref_tap(IREF_TAP_X)
+
+    # Stand a bias cap, if there is one, between the upper VEE and VCC rails
+    for name, model, _, _ in devices:
+        if model == "cap_cmim":
+            auto.place_cap(name, 30.0, row.UPPER_VEE[1] + 1.7, "below")
+            auto.manual.add(name)
+
+    # Pack transistors with shared substrate rings, then the taps and resistors
+    rest = [device for device in auto.devices if device.name not in auto.manual]
+    transistors = [d.name for d in rest if d.model == "npn13g2"]
+    resistors = [d.name for d in sorted(rest, key=lambda d: -micron(d.parameters.get("l", "0")))
+                 if d.model in ("rppd", "rsil")]
+    taps = [d.name for d in rest if d.model == "ptap1"]
+    top = auto.pack(transistors, 1.0, 2.4, 79.0, HEIGHT - 1.5, gap=0.3)
+    auto.pack(taps + resistors, 1.0, top + 1.4, 76.5, HEIGHT - 1.5, gap=0.6)
+
+    # Draw the row's rails, lines and straps
+    drawing.lower_rails()
+    drawing.upper_rails()
+    drawing.signal_lines()
+    drawing.band_straps()
+
+    # Route every net and stack it onto its rail or line
+    auto.finish(globals().get("out", "build/gds/QDEC2.gds"))
+
+
+row.build(main)
