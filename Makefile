@@ -1,6 +1,6 @@
 # junctionquad central cells
 
-CELLS := QREF QTERM QENC2
+CELLS := QREF QTERM QENC2 QDEC2
 PYTHON ?= python3
 SIGNOFF ?= signoff
 KIT := $(PDK_ROOT)/ihp-sg13g2
@@ -36,9 +36,10 @@ build/gds/%.gds: cells/$$*/layout.py $(LAYOUT_LIB)
 	klayout -zz -r $< -rd out=$@
 	@test -s $@ || { echo "$< wrote no $@ (KLayout hides a script's exit status)"; exit 1; }
 
-# QREF and QENC2 are placed and routed from their own netlists
+# QREF, QENC2 and QDEC2 are placed and routed from their own netlists
 build/gds/QREF.gds: build/netlist/QREF.spice
 build/gds/QENC2.gds: build/netlist/QENC2.spice
+build/gds/QDEC2.gds: build/netlist/QDEC2.spice
 
 build/lef/%.lef: build/gds/%.gds quad/lefwriter.py
 	@mkdir -p $(@D)

@@ -16,6 +16,9 @@ TABLE = {0: (0, 0, 0, 1), 1: (0, 1, 1, 1), 2: (1, 0, 1, 0), 3: (1, 1, 1, 1)}
 
 # The inner load nodes carry the paper's negative logic, so their higher voltage is 0
 NEGATIVE = {"b01", "b02"}
+
+# Nominal levels stand half a step above VR05 for q = 0 and one step apart below it
+STEP_V = 0.200
 MIN_POINTS = 10
 
 
@@ -133,11 +136,10 @@ def measure(sweep):
             worst = max(worst, (offset, f"{output} against {name}"))
 
     # Outputs at the four nominal levels against Table 1, and the binary margins
-    step = (references["vr05"] - references["vr25"]) / 2
     wrong = 0
     margin = math.inf
     for level, expected in TABLE.items():
-        point = references["vr05"] + step / 2 - level * step
+        point = references["vr05"] + STEP_V / 2 - level * STEP_V
         for output, value in zip(OUTPUTS, expected):
             signal = sweep[output]
             voltage = value_at(q, signal, point)

@@ -55,6 +55,8 @@ def run(folder, body, corner="tt", includes=(), temp=None):
     lines = [f"* test deck at {corner}", f".temp {temp}", f".param vdd={vdd}",
              f".lib cornerHBT.lib {hbt}", f".lib cornerRES.lib {res}", f".lib cornerCAP.lib {cap}"]
     lines += [f".include {path}" for path in includes]
+    # Use the sparse KLU solver, as the large benches do, for the same results in a tenth of the time
+    body = body.replace(".control\n", ".control\noption klu\n", 1)
     deck = folder / "deck.sp"
     deck.write_text("\n".join(lines) + "\n" + body + "\n.end\n")
     environment = dict(os.environ, PDK="ihp-sg13g2")

@@ -18,7 +18,7 @@ def rise(x):
     return 1.0 / (1.0 + math.exp(-x / WIDTH))
 
 
-def write_sweep(path, centres=None, cut=False, flat=None, singlescale=False):
+def write_sweep(path, centres=None, cut=False, flat=None, singlescale=False, references=(VR05, VR15, VR25)):
     """A synthetic sweep of an ideal decoder whose transitions sit at the given centres."""
     centres = dict({"b1": VR15, "b01": VR05, "b02_high": VR15, "b02_low": VR25}, **(centres or {}))
     lines = []
@@ -28,7 +28,7 @@ def write_sweep(path, centres=None, cut=False, flat=None, singlescale=False):
         b01_value = rise(centres["b01"] - v)
         b02_value = rise(v - centres["b02_high"]) + rise(centres["b02_low"] - v)
         b0_value = b01_value if cut else min(b01_value, b02_value)
-        values = [v, b1, 2.25 + 0.2 * b0_value, 3.0 - 0.25 * b01_value, 3.0 - 0.25 * b02_value, VR05, VR15, VR25]
+        values = [v, b1, 2.25 + 0.2 * b0_value, 3.0 - 0.25 * b01_value, 3.0 - 0.25 * b02_value, *references]
         if flat:
             values[flat] = 2.3
         row = [v] + values if singlescale else [item for value in values for item in (v, value)]
@@ -75,6 +75,13 @@ def test_worst_output_wins_in_either_order(tmp_path):
 
 def test_cut_minimum_gives_wrong_outputs(tmp_path):
     _, wrong, _, _ = measured(write_sweep(tmp_path / "cut.txt", cut=True))
+    assert wrong > 0
+
+
+def test_exchanged_references_give_wrong_outputs(tmp_path):
+    # VR15 and VR25 swapped at QREF: the decoder follows the lines, so only Table 1 catches it
+    exchanged = {"b1": VR25, "b02_high": VR25, "b02_low": VR15}
+    _, wrong, _, _ = measured(write_sweep(tmp_path / "exchanged.txt", exchanged, references=(VR05, VR25, VR15)))
     assert wrong > 0
 
 
