@@ -71,7 +71,7 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - minor
      - The decoder's base-emitter junctions are reverse biased beyond BVEBO (1.0 V minimum), and the encoder's follower drives the short through QTERM alone.
      - The datasheet states the pin's absolute range. QTERM alone cannot hold the follower's short-circuit current (second review, case 4), so the limit moves into QENC2's follower.
-     - the pad's absolute range, with QDEC2 and QENC2 (listed in signoff/pending).
+     - tests/test_pad_limits.py measures QDEC2's pin held at VEE and at VCC at tt, ss and ff, and the datasheet's section Pad limits states the range (0.8 V to VCC) with the measured currents. The encoder's short-circuit current stays open as case 4 below.
    * - R13. Loop deck not built from QARRAY
      - minor
      - The loop named QARRAY, but its deck held four separate cell extractions, so the wiring between the cells was never simulated.
@@ -86,7 +86,7 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
 Cases from the second review
 ----------------------------
 
-These cases were found by reading the fixed plan and the specification against each other. Cases 3, 4 and 5 were checked with the shortest run that shows them, and each held. None of them is closed yet.
+These cases were found by reading the fixed plan and the specification against each other. Cases 3 and 4 were checked with the shortest run that shows them and case 5 with a hand calculation, and each held. None of them is closed yet.
 
 .. list-table::
    :header-rows: 1

@@ -30,7 +30,7 @@ def test_zout_matches_hand_calculation(tmp_path):
     emitter_current = spice.values(output, "v(out)")[0] / 300.0
     simulated = spice.values(output, "zout_high")[0]
     expected = hand_zout(emitter_current)
-    print(f"zout simulated {simulated:.2f} Ohm, by hand {expected:.2f} Ohm at {emitter_current * 1e3:.2f} mA")
+    print(f"zout simulated {simulated:.2f} Ohm, from the formula {expected:.2f} Ohm at {emitter_current * 1e3:.2f} mA")
     assert abs(simulated - expected) / expected < 0.05
 
 

@@ -8,7 +8,7 @@ import pytest
 import spice
 
 
-@pytest.mark.parametrize("cell", ["QREF", "QENC2"])
+@pytest.mark.parametrize("cell", ["QREF", "QENC2", "QDEC2"])
 def test_committed_schematic_is_the_generated_one(tmp_path, cell):
     print(f"running cells/{cell}/schematic.py into a scratch folder")
     done = subprocess.run([sys.executable, str(spice.ROOT / "cells" / cell / "schematic.py"), str(tmp_path)],

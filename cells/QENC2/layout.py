@@ -21,7 +21,7 @@ INPUT_X = {"B1": 24.4, "B0": 56.2}
 def follower(auto, by_name):
     """Place the output follower, its collector resistor and pull-down with wide straps.
 
-    The follower carries 8 mA and more, so OUT, FC and the pull-down are drawn by hand on
+    The follower carries 8 mA and more, so OUT, FC and the pull-down are drawn here on
     Metal2 and Metal3 together rather than left to the router's narrow wires.
     """
     drawing = auto.drawing
@@ -121,7 +121,7 @@ def main():
     auto = AutoLayout(drawing, ports, devices)
     by_name = {device.name.upper().lstrip("X"): device for device in auto.devices}
 
-    # Draw the follower corner by hand
+    # Draw the follower corner with wide straps
     top = follower(auto, by_name)
 
     # Stand the bias decoupling cap between the VEE and VCC rails, clear of the VCC strap
