@@ -50,6 +50,30 @@ class Devices(list):
     def tap(self, name):
         self.append((name, "ptap", ("VEE", "VEE"), {}))
 
+    def source(self, name, collector, count, emitter):
+        """A current source at one IREF an emitter, on VCS over its share of `emitter` Ohm."""
+        self.npn(f"Q{name}", collector, "VCS", f"E{name}", count)
+        self.resistor(f"R{name}", f"E{name}", "VEE", emitter / count)
+
+    def bias(self, servo, emitter, decoupling):
+        """The IREF input and a servo that copies its voltage onto VCS.
+
+        IREF runs into the same diode load that QREF is sized for, so the sources' base
+        current is taken from the servo and never from IREF. The cap holds VCS against the
+        kick of the tails through the sources' collector capacitance.
+        """
+        self.npn("QIN", "IREF", "IREF", "EIN")
+        self.resistor("RIN", "EIN", "VEE", emitter)
+        self.npn("QVA", "VCS", "IREF", "VT")
+        self.npn("QVB", "VBX", "VCS", "VT")
+        self.resistor("RVT", "VT", "VEE", servo["tail"])
+        self.resistor("RVO", "VCC", "VO", servo["load"], 0.5)
+        self.resistor("RVX", "VO", "VBX", servo["collector"], 0.5)
+        self.resistor("RVH", "VCC", "VHC", servo["helper_collector"], 0.5)
+        self.npn("QVH", "VHC", "VO", "VCS")
+        self.resistor("RVP", "VCS", "VEE", servo["pulldown"], 0.5)
+        self.capacitor("CVCS", "VCS", "VEE", *decoupling)
+
 
 def metres(microns):
     return ("%.2f" % microns).rstrip("0").rstrip(".") + "e-6"

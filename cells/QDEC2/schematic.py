@@ -53,27 +53,13 @@ OUTPUT = dict(load=1.06e3, series=4.5e3, dummy=5.5e3, pulldown=4.3e3)
 def devices():
     """Every device as (name, kind, nets, parameters), nets in C B E or P M order."""
     found = Devices()
-    npn, resistor, capacitor = found.npn, found.resistor, found.capacitor
+    npn, resistor = found.npn, found.resistor
 
     def source(name, collector, count):
-        npn(f"QS{name}", collector, "VCS", f"ES{name}", count)
-        resistor(f"RS{name}", f"ES{name}", "VEE", EMITTER / count)
+        found.source(f"S{name}", collector, count, EMITTER)
 
-    # Take IREF into the same diode load QREF is sized for
-    npn("QIN", "IREF", "IREF", "EIN")
-    resistor("RIN", "EIN", "VEE", EMITTER)
-
-    # Copy the pin voltage onto VCS with a servo
-    s = SERVO
-    npn("QVA", "VCS", "IREF", "VT")
-    npn("QVB", "VBX", "VCS", "VT")
-    resistor("RVT", "VT", "VEE", s["tail"])
-    resistor("RVO", "VCC", "VO", s["load"], 0.5)
-    resistor("RVX", "VO", "VBX", s["collector"], 0.5)
-    resistor("RVH", "VCC", "VHC", s["helper_collector"], 0.5)
-    npn("QVH", "VHC", "VO", "VCS")
-    resistor("RVP", "VCS", "VEE", s["pulldown"], 0.5)
-    capacitor("CVCS", "VCS", "VEE", *DECOUPLING)
+    # Take IREF into its diode and copy it onto VCS
+    found.bias(SERVO, EMITTER, DECOUPLING)
 
     # Hold an open input between VR05 and VR15
     resistor("RQA", "Q", "VR05", INPUT_BIAS, 0.5)

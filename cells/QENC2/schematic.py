@@ -40,29 +40,13 @@ FOLLOWER = dict(collector=28.0, collector_width=10.0, pulldown=290.0, pulldown_w
 def devices():
     """Every device as (name, kind, nets, parameters), nets in C B E or P M order."""
     found = Devices()
-    npn, resistor, capacitor = found.npn, found.resistor, found.capacitor
+    npn, resistor = found.npn, found.resistor
 
     def source(name, collector, count):
-        npn(f"Q{name}", collector, "VCS", f"E{name}", count)
-        resistor(f"R{name}", f"E{name}", "VEE", EMITTER / count)
+        found.source(name, collector, count, EMITTER)
 
-    # Take IREF into the same diode load QREF is sized for
-    npn("QIN", "IREF", "IREF", "EIN")
-    resistor("RIN", "EIN", "VEE", EMITTER)
-
-    # Copy the pin voltage onto VCS with a servo, so the sources' base current is not taken from IREF
-    s = SERVO
-    npn("QVA", "VCS", "IREF", "VT")
-    npn("QVB", "VBX", "VCS", "VT")
-    resistor("RVT", "VT", "VEE", s["tail"])
-    resistor("RVO", "VCC", "VO", s["load"], 0.5)
-    resistor("RVX", "VO", "VBX", s["collector"], 0.5)
-    resistor("RVH", "VCC", "VHC", s["helper_collector"], 0.5)
-    npn("QVH", "VHC", "VO", "VCS")
-    resistor("RVP", "VCS", "VEE", s["pulldown"], 0.5)
-
-    # Hold VCS against the kick of the buffer tails through the sources' collector capacitance
-    capacitor("CVCS", "VCS", "VEE", *DECOUPLING)
+    # Take IREF into its diode and copy it onto VCS
+    found.bias(SERVO, EMITTER, DECOUPLING)
 
     # Hang the limit base and the cascode base from VCC
     c = CHAIN
