@@ -225,6 +225,16 @@ class AutoLayout:
         closed = region.sized(reach).sized(-reach) - region
         self.drawing.top.shapes(self.drawing.layout.layer(14, 0)).insert(closed)
 
+    def pack_rest(self, bottom, top, resistor_right=79.0):
+        """Pack every device not yet placed: transistors with shared rings, then taps and resistors."""
+        rest = [device for device in self.devices if not device.terminals and device.name not in self.manual]
+        transistors = [device.name for device in rest if device.model == "npn13g2"]
+        taps = [device.name for device in rest if device.model == "ptap1"]
+        resistors = [device.name for device in sorted(rest, key=lambda device: -micron(device.parameters.get("l", "0")))
+                     if device.model in ("rppd", "rsil")]
+        middle = self.pack(transistors, 1.0, bottom, 79.0, top, gap=0.3)
+        self.pack(taps + resistors, 1.0, middle + 1.4, resistor_right, top, gap=0.6)
+
     def standard_sites(self, nets):
         """Stack sites on the row's rails and lines, for the nets of this cell that reach them."""
         grid = self.grid
@@ -360,10 +370,6 @@ class AutoLayout:
         self.drawing.box("M3", x - 0.15, low, x + 0.15, high)
         self.drawing.pin("IREF", "M3", x - 0.15, low, x + 0.15, low + 0.6)
         self.claim_metal("M3", (x - 0.2, low, x + 0.2, high), "IREF")
-
-    def remaining(self):
-        placed = {device.name for device in self.devices if device.terminals}
-        return [device.name for device in self.devices if device.name not in placed]
 
     def block_layer_band(self, layer, y1, y2):
         self.grid.block_box(layer, -10, y1, 1000, y2, HALO)

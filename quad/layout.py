@@ -97,10 +97,6 @@ class Drawing:
         self.top.shapes(self.layer(key)).insert(box)
         return box
 
-    def row_box(self, key, x1, y1, x2, y2):
-        """A box given in row heights, shifted into the cell's own frame."""
-        return self.box(key, x1, y1 - self.offset, x2, y2 - self.offset)
-
     def place(self, pcell, params, x, y, rotation=0, mirror=False):
         cell = self.layout.create_cell(pcell, "SG13_dev", params)
         if cell is None:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from quad import layout as row  # noqa: E402
-from quad.autolayout import AutoLayout, micron, read_netlist  # noqa: E402
+from quad.autolayout import AutoLayout, read_netlist  # noqa: E402
 
 HEIGHT = 100.0
 IREF_TAP_X = 78.4
@@ -35,13 +35,7 @@ def main():
             auto.manual.add(name)
 
     # Pack transistors with shared substrate rings, then the taps and resistors
-    rest = [device for device in auto.devices if device.name not in auto.manual]
-    transistors = [d.name for d in rest if d.model == "npn13g2"]
-    resistors = [d.name for d in sorted(rest, key=lambda d: -micron(d.parameters.get("l", "0")))
-                 if d.model in ("rppd", "rsil")]
-    taps = [d.name for d in rest if d.model == "ptap1"]
-    top = auto.pack(transistors, 1.0, 2.4, 79.0, HEIGHT - 1.5, gap=0.3)
-    auto.pack(taps + resistors, 1.0, top + 1.4, 76.5, HEIGHT - 1.5, gap=0.6)
+    auto.pack_rest(2.4, HEIGHT - 1.5, resistor_right=76.5)
 
     # Draw the row's rails, lines and straps
     drawing.lower_rails()

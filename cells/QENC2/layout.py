@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from quad import layout as row  # noqa: E402
-from quad.autolayout import AutoLayout, device_box, micron, read_netlist  # noqa: E402
+from quad.autolayout import AutoLayout, device_box, read_netlist  # noqa: E402
 
 HEIGHT = 100.0
 OFFSET = row.QTERM_HEIGHT
@@ -136,14 +136,7 @@ def main():
     auto.iref_tap(IREF_TAP_X)
 
     # Pack the other transistors, then taps and resistors, above the follower corner
-    placed = {device.name for device in auto.devices if device.terminals} | auto.manual
-    rest = [device for device in auto.devices if device.name not in placed]
-    transistors = [d.name for d in rest if d.model == "npn13g2"]
-    resistors = [d.name for d in sorted(rest, key=lambda d: -micron(d.parameters.get("l", "0")))
-                 if d.model in ("rppd", "rsil")]
-    taps = [d.name for d in rest if d.model == "ptap1"]
-    start = auto.pack(transistors, 1.0, top + 1.0, 79.0, HEIGHT - 1.5, gap=0.3)
-    auto.pack(taps + resistors, 1.0, start + 1.4, 76.5, HEIGHT - 1.5, gap=0.6)
+    auto.pack_rest(top + 1.0, HEIGHT - 1.5, resistor_right=76.5)
 
     # Draw the row's rails and lines at the heights of a cell standing on QTERM
     drawing.upper_rails()

@@ -34,11 +34,7 @@ def main():
         auto.place_cap(name, 13.0 + 21.0 * index, row.UPPER_VCC[0] - 2.4 - length, "above")
 
     # Pack transistors with shared substrate rings, then the tap and the resistors
-    transistors = [name for name, _, _ in by_model["npn13g2"]]
-    resistors = [name for name, _, p in sorted(by_model["rppd"], key=lambda d: -float(d[2]["l"]))]
-    taps = [name for name, _, _ in by_model["ptap1"]]
-    top = auto.pack(transistors, 1.0, 1.0, 79.0, HEIGHT - 1.0, gap=0.3)
-    auto.pack(taps + resistors, 1.0, top + 1.4, 79.0, HEIGHT - 1.0, gap=0.6)
+    auto.pack_rest(1.0, HEIGHT - 1.0)
 
     # Draw the row's rails, lines and straps
     drawing.lower_rails()
