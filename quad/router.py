@@ -129,18 +129,16 @@ def route_net(grid, net, terminals, sites=()):
 
     Returns the list of paths. Every node of a finished path is claimed for the net.
     """
-    tree = set()
     paths = []
     pending = [set(nodes) for nodes in terminals]
     if sites:
         tree = set(node for node in sites if grid.free(node, net))
-        first = None
     else:
-        first = pending.pop(0)
-        tree = set(first)
-    for node in tree:
-        if first is not None:
+        tree = pending.pop(0)
+        for node in tree:
             grid.claim(node, net)
+    if not tree:
+        raise RoutingError(f"{net} has no free site to reach", net)
     while pending:
         # Join the terminal nearest the tree first
         low_i, high_i, low_j, high_j = bounds(tree)
