@@ -67,6 +67,41 @@ set iref_final = "$&iref_op"
 set icc_value = "$&icc_op"
 set ifar_value = "$&ifar_op"
 
+* every reference line's current, for the spread of the sixteen
+echo "* IREF line currents in uA" > lines.txt
+let line = 1e6 * i(vm0)
+echo "IREF0 $&line" >> lines.txt
+let line = 1e6 * i(vm1)
+echo "IREF1 $&line" >> lines.txt
+let line = 1e6 * i(vm2)
+echo "IREF2 $&line" >> lines.txt
+let line = 1e6 * i(vm3)
+echo "IREF3 $&line" >> lines.txt
+let line = 1e6 * i(vm4)
+echo "IREF4 $&line" >> lines.txt
+let line = 1e6 * i(vm5)
+echo "IREF5 $&line" >> lines.txt
+let line = 1e6 * i(vm6)
+echo "IREF6 $&line" >> lines.txt
+let line = 1e6 * i(vm7)
+echo "IREF7 $&line" >> lines.txt
+let line = 1e6 * i(vm8)
+echo "IREF8 $&line" >> lines.txt
+let line = 1e6 * i(vm9)
+echo "IREF9 $&line" >> lines.txt
+let line = 1e6 * i(vm10)
+echo "IREF10 $&line" >> lines.txt
+let line = 1e6 * i(vm11)
+echo "IREF11 $&line" >> lines.txt
+let line = 1e6 * i(vm12)
+echo "IREF12 $&line" >> lines.txt
+let line = 1e6 * i(vm13)
+echo "IREF13 $&line" >> lines.txt
+let line = 1e6 * i(vm14)
+echo "IREF14 $&line" >> lines.txt
+let line = 1e6 * i(vm15)
+echo "IREF15 $&line" >> lines.txt
+
 * sixteen cells of base current on each reference line
 echo qref: reference lines loaded with 0.34 mA
 alter ild05 dc = 0.34e-3

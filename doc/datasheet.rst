@@ -1,7 +1,37 @@
 junctionquad central cells
 ==========================
 
-The central cells send two binary ECL bits through one pad as one four-level signal. QENC2 drives the line through QTERM at the transmitting pad, QDEC2 reads it at the receiving pad against the three references of QREF, and every level is referred to the shared VCC (the chip's IOVDD, 3.0 V to 3.6 V). The tables of levels, delays and rates per cell come with the loop bench. This page gives what you need to connect the quaternary pin safely.
+The central cells send two binary ECL bits through one pad as one four-level signal. QENC2 drives the line through QTERM at the transmitting pad, QDEC2 reads it at the receiving pad against the three references of QREF, and every level is referred to the shared VCC (the chip's IOVDD, 3.0 V to 3.6 V). The tables of levels and rates per cell come with the loop bench. This page gives the decoder's timing and what you need to connect the quaternary pin safely.
+
+The loop is specified at 2.5 Gbaud (5 Gb/s a pin) at the typical and the slow corner.
+
+Decoder
+-------
+
+QDEC2 compares q against VR05, VR15 and VR25 in three comparators, restores constant levels for the partial results b01, b02 and b1 in three current switches, takes b0 as the minimum of b01 and b02 on two wired emitters against a half-current level, and drives B1 and B0 through followers at the binary ECL levels (VR05 plus and minus 0.1 V). It draws 5.5 mA at tt.
+
+The delay of a transition runs from q crossing the reference that sets the output's final value (VR15 for B1, the last reference passed for B0) to the output crossing VR05. The input moves between levels with 80 ps edges (20 % of a 2.5 Gbaud symbol), and each output drives 10 fF. The table gives the worst of the 12 level transitions, from the bench dec_tran of the sign-off run ``signoff run signoff/central.toml`` of 2026-12-20 on the extracted cell.
+
+.. list-table:: QDEC2 delay over the 12 level transitions
+   :header-rows: 1
+
+   * - Corner
+     - Worst delay
+     - Worst rising output
+     - Worst falling output
+     - Limit
+   * - tt (3.3 V, 25 °C)
+     - 61.1 ps (q 1 to 2, B0 falling)
+     - 58.1 ps
+     - 61.1 ps
+     - 100 ps
+   * - ss (3.0 V, 125 °C)
+     - 79.3 ps (q 3 to 2, B0 falling)
+     - 70.7 ps
+     - 79.3 ps
+     - 100 ps
+
+Eight decoders on one QREF that switch together from q = 0 to q = 3 and back move the references by at most 5.9 mV at tt and 5.5 mV at ss (bench ref_switch, same run), because every QDEC2 decouples VR05, VR15 and VR25 to VCC with about 0.7 pF each.
 
 Pad limits
 ----------
@@ -19,22 +49,22 @@ The figures below were measured by tests/test_pad_limits.py and tests/test_short
      - Q at VEE: reverse base-emitter voltage
      - Lowest Q with under 1.0 V in reverse
    * - tt (3.3 V, 25 °C)
-     - 65.7 uA
-     - -91.1 uA
-     - 1.574 V
-     - 0.575 V
+     - 783.8 uA
+     - -43.1 uA
+     - 1.503 V
+     - 0.505 V
    * - ss (3.0 V, 125 °C)
-     - 77.2 uA
-     - -73.5 uA
-     - 1.460 V
-     - 0.465 V
+     - 714.3 uA
+     - -35.1 uA
+     - 1.371 V
+     - 0.375 V
    * - ff (3.6 V, -40 °C)
-     - 59.3 uA
-     - -113.5 uA
-     - 1.763 V
-     - 0.765 V
+     - 864.5 uA
+     - -53.5 uA
+     - 1.704 V
+     - 0.705 V
 
-With Q at VCC the input transistors saturate but no junction is reverse biased, so VCC is a safe upper limit.
+With Q at VCC the input transistors saturate against their cascodes, and the 150 Ohm input resistor holds the pin current under 1 mA. No junction is reverse biased, so VCC is a safe upper limit.
 
 .. list-table:: Transmitting pin (QENC2 and QTERM) shorted to VEE at q = 0
    :header-rows: 1

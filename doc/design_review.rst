@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the interface was checked for three kinds of failure: ordinary operation, limits and mode changes, and the budgets. The table below keeps every finding of that review, numbered R1 to R14 as in "Design review of the architecture", together with the fix and the test or run that covers it. No requirement or limit was eased to close a finding.
+The plan of the interface was checked for three kinds of failure: ordinary operation, limits and mode changes, and the budgets. A second round then measured the cells as built. The table below keeps the findings of both rounds, numbered as in "Design review of the architecture", together with the fix and the test or run that covers it. Findings of the second round appear here once their issue is taken. No requirement or limit was eased to close a finding.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - serious
      - Followers ran at several times the planned density. Binary 0 sat too close to VR05, and QREF's replicas and QENC2 both went over their current budgets.
      - Every follower that is compared with a QREF reference runs at one density, JF. Binary levels are defined as VR05 ± ΔV/2, and QENC2's 12 mA includes the constant pull-down.
-     - QENC2's follower is two Nx=8 devices at about 0.5 mA an emitter over a 290 Ohm pull-down (7.7 mA at q = 0 at ss, above the 6.3 mA a full-scale falling step draws there), and enc_dc's icc_ma holds QENC2 at 10.7 mA at tt; the headroom bench's ic_emitter_max_ma covers it in all four states; binary levels by dec_dc with QDEC2 (listed in signoff/pending); QREF's replica followers at JF in the qref bench.
+     - QENC2's follower is two Nx=8 devices at about 0.5 mA an emitter over a 290 Ohm pull-down (7.7 mA at q = 0 at ss, above the 6.3 mA a full-scale falling step draws there), and enc_dc's icc_ma holds QENC2 at 10.7 mA at tt; the headroom bench's ic_emitter_max_ma covers it in all four states; binary levels by dec_dc's out_margin_min_mv with QDEC2; QREF's replica followers at JF in the qref bench.
    * - R4. Step at the pad too small at ss
      - serious
      - The follower's VBE moved with each level into the termination and base current loaded RL. At ss the step at the pad fell below the 0.17 V limit.
@@ -36,7 +36,7 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - serious
      - At the top of the supply range the simple current source under the weighted switches went over the 1.5 V Vce limit, and no corner looked at high VCC.
      - The weighted switches and the VR25 comparator use split tails. The ff corner binds the device limits, and 3.6 V at 125 °C is later work.
-     - the headroom bench at the ff corner (3.6 V, -40 C) for QREF, QENC2 in all four input states (whose weighted switches stand on cascodes QK1 and QK0) and the QTERM follower fixture; QDEC2's VR25 split tail with its issue (listed in signoff/pending).
+     - the headroom bench at the ff corner (3.6 V, -40 C) for QREF, QENC2 in all four input states (whose weighted switches stand on cascodes QK1 and QK0) and the QTERM follower fixture; QDEC2's comparators stand on resistor tails, because at 3.0 V and -40 C no source fits under them (see R16); the hot and cold corners of the device-window issue bind every cell and are listed in signoff/pending until it is taken.
    * - R6. Rail drop across a group of eight links
      - serious
      - A narrow rail fed at the centre left the farthest cell well off QREF. A shared tail bias also made that cell's tails weak, which shrank its step and its margins.
@@ -82,6 +82,16 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - The receiver's VEE-side termination resistor and its contacts carried more than rppd's 1.2 mA/um and 0.3 mA a contact.
      - The parallel termination is gone (R1). Sign-off does not check current density, so the project's own check covers the follower, its pull-down, QTERM and the rails.
      - the project's current-density check (listed in signoff/pending); QTERM's resistor is drawn 16 um wide for the edge current.
+   * - R16. QDEC2 too slow for the loop
+     - serious
+     - QDEC2 took 155 ps to 341 ps from q crossing a reference to its output crossing VR05, rising B1 about 100 ps slower than falling, and closed the eye at 2.5 Gbaud to 0.19 UI at ss. Its 100 uA tails drove 4 kOhm loads, its followers slewed into 19 kOhm pull-downs, and it drew 2.4 mA of its 6 mA.
+     - QDEC2 is rebuilt in four current-mode stages: three comparators on resistor tails with cascoded collectors, three partial-result switches on split tails that restore constant levels (b01 on the VR05 switch, b1 and b02 on the VR15 switch, b02 on the VR25 switch), the wired minimum of b01 and b02 as one emitter-coupled stage against a half-current level MID (and b1 against MID), and followers at JF. The input's weak bias no longer returns to VR05 and VR15 but to a VBE-tracking node of the cell's own, and each decoder decouples the three references to VCC with cap_cmim.
+     - dec_tran (delay_max_ps over the 12 level transitions at tt and ss), dec_skew (worst rising and worst falling delay within a third), ref_switching (eight decoders switching together from q = 0 to q = 3 and back, references within 10 mV) and tests/test_dec_delay.py, which times one transition again with a single step and ngspice's own measurement. dec_dc, the headroom rows and both QDEC2 faults run on the new cell.
+   * - R18. A dead reference line passes every bench
+     - minor
+     - With the emitter resistor of QREF's IREF12 source removed, every bench still passed, because the qref bench read only IREF0 and IREF15.
+     - The qref bench writes the current of all sixteen lines, and quad/lines.py reports the weakest, the strongest and their difference.
+     - qref_lines (the weakest line within 1 % of the strongest, at tt and ss) and the fault qref_line_dead, which cuts RS12 from the IREF12 line and must fail qref_lines.
 
 Cases from the second review
 ----------------------------

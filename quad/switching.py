@@ -3,7 +3,8 @@
 import argparse
 import math
 import sys
-from pathlib import Path
+
+from quad.wave import WaveError, crossings, read_columns, value_at
 
 COLUMNS = ["v(q)", "v(b1)", "v(b0)", "v(xdec.b01)", "v(xdec.b02)", "v(vr05)", "v(vr15)", "v(vr25)"]
 OUTPUTS = ("b1", "b0", "b01", "b02")
@@ -22,62 +23,18 @@ STEP_V = 0.200
 MIN_POINTS = 10
 
 
-class SweepError(Exception):
-    pass
+SweepError = WaveError
 
 
 def read_sweep(path):
-    """Columns of an ngspice wrdata file, as {name: [values]} in the order of COLUMNS.
-
-    wrdata writes a scale and a value for every vector, or one scale where wr_singlescale
-    is set; both forms are read. A first line of vector names is skipped.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"{path} does not exist")
-    rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            if number == 1 and "v(q)" in line.lower():
-                continue
-            raise SweepError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise SweepError(f"{path}:{number}: a value is not finite")
-        rows.append(values)
-    if len(rows) < MIN_POINTS:
-        raise SweepError(f"{path} holds {len(rows)} rows, fewer than {MIN_POINTS}")
-    width = len(rows[0])
-    if any(len(row) != width for row in rows):
-        raise SweepError(f"{path} has rows of unequal length")
-    if width == 2 * len(COLUMNS):
-        columns = [[row[2 * index + 1] for row in rows] for index in range(len(COLUMNS))]
-    elif width == len(COLUMNS) + 1:
-        columns = [[row[index + 1] for row in rows] for index in range(len(COLUMNS))]
-    else:
-        raise SweepError(f"{path} has {width} columns, expected {2 * len(COLUMNS)} or {len(COLUMNS) + 1}")
+    """The sweep's columns as {name: [values]}, with q moving one way."""
+    found = read_columns(path, COLUMNS, MIN_POINTS, header="v(q)")
     names = ["q", "b1", "b0", "b01", "b02", "vr05", "vr15", "vr25"]
-    sweep = dict(zip(names, columns))
+    sweep = {name: found[column] for name, column in zip(names, COLUMNS)}
     steps = [b - a for a, b in zip(sweep["q"], sweep["q"][1:])]
     if not (all(step > 0 for step in steps) or all(step < 0 for step in steps)):
         raise SweepError(f"{path}: q does not move one way through the sweep")
     return sweep
-
-
-def crossings(q, signal, level):
-    """Input voltages where a signal crosses a level, by linear interpolation."""
-    found = []
-    for index in range(len(q) - 1):
-        first, second = signal[index] - level, signal[index + 1] - level
-        if first == 0:
-            found.append(q[index])
-        elif first * second < 0:
-            found.append(q[index] + (q[index + 1] - q[index]) * first / (first - second))
-    return found
 
 
 def transitions(q, signal):
@@ -99,18 +56,6 @@ def transitions(q, signal):
         pairs.append((ten, ninety))
         pending = None
     return pairs
-
-
-def value_at(q, signal, point):
-    """A signal at input voltage `point`, interpolated between sweep points."""
-    for index in range(len(q) - 1):
-        low, high = sorted((q[index], q[index + 1]))
-        if low <= point <= high:
-            if q[index + 1] == q[index]:
-                return signal[index]
-            share = (point - q[index]) / (q[index + 1] - q[index])
-            return signal[index] + share * (signal[index + 1] - signal[index])
-    raise SweepError(f"the sweep does not reach q = {point:.4f} V")
 
 
 def measure(sweep):

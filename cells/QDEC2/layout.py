@@ -28,11 +28,23 @@ def main():
         auto.edge_pin(net, x, HEIGHT - 0.6, top_edge=True)
     auto.iref_tap(IREF_TAP_X)
 
-    # Stand a bias cap, if there is one, between the upper VEE and VCC rails
-    for name, model, _, _ in devices:
-        if model == "cap_cmim":
+    # Stand the servo cap between the upper VEE and VCC rails, and the VCC caps under the VCC rail
+    vcc_caps = []
+    for name, model, nets, parameters in devices:
+        if model != "cap_cmim":
+            continue
+        if nets[0] == "VCC":
+            vcc_caps.append((float(parameters["w"]) * 1e6, name))
+        else:
             auto.place_cap(name, 30.0, row.UPPER_VEE[1] + 1.7, "below")
-            auto.manual.add(name)
+        auto.manual.add(name)
+    # Put the reference caps in a row under the upper VCC rail and the bias caps under the lower one
+    largest = max(width for width, _ in vcc_caps)
+    placed = {True: [2.0, row.UPPER_VCC[0] + 1.0], False: [2.0, row.LOWER_VCC[0] + 1.0]}
+    for width, name in sorted(vcc_caps, reverse=True):
+        spot = placed[width == largest]
+        auto.place_cap(name, spot[0], spot[1])
+        spot[0] += width + 4.0
 
     # Pack transistors with shared substrate rings, then the taps and resistors
     auto.pack_rest(2.4, HEIGHT - 1.5, resistor_right=76.5)

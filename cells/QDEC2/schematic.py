@@ -13,47 +13,67 @@ PORTS = ["VCC", "VEE", "Q", "B1", "B0", "IREF", "VR05", "VR15", "VR25"] + [f"IRE
 # Every source emitter runs at IREF, as the bias diode does, so a source of n x IREF has Nx = n.
 IREF = 25e-6
 EMITTER = 0.2 / IREF
-UNIT_NX = 4
-UNIT = UNIT_NX * IREF
-
-# Input bias
-# An open input settles halfway between VR05 and VR15.
-INPUT_BIAS = 50e3
 
 # Bias servo
 SERVO = dict(tail=4e3, load=60e3, collector=20e3, helper_collector=16e3, pulldown=20e3)
 DECOUPLING = (30.0, 22.0)
 
 # Comparators
-# The load nodes sit VCM + SWING under VCC when loaded. MID is the half-current level between them.
-VCM = 0.5
-SWING = 0.4
-COMMON = VCM / (3.5 * UNIT)
-LOAD = SWING / UNIT
-PAIR_NX = 2
-CASCODE_NX = 8
-TAIL_DROP = 0.36
-MID_DROP = 1.35
+# The tails are resistors, because at 3.0 V and -40 C the VR25 tail stands about 0.7 V above VEE,
+# too little for a source, while at 3.6 V and 125 C it stands 2.1 V up. A pair switches where its
+# bases are equal whatever its current, and the partial-result switches behind it restore the levels.
+TAIL = {"05": 3.3e3, "15": 3.0e3, "25": 2.7e3}
+PREAMP_LOAD = 450.0
+PREAMP_COMMON = 40.0
 
-# Cascode base of the VR25 tail
-# A VBE multiplier under a fixed drop makes VCB follow VBE 1.8 times, which keeps both the source
-# and the cascode under 0.3 V Vbc at q = 3 from ss to ff.
-CHAIN = dict(offset=4.6e3, upper=16e3, lower=20e3, collector=4.7e3)
+# Cascode keep-alive
+# A cascode whose pair side is off would float up by half a volt and take 30 ps to come back,
+# so each cascode emitter always carries about 45 uA to VEE.
+KEEP_ALIVE = 50e3
 
-# Followers onto the inverting pairs
-# The wired pair shares one collector resistor, so its drop does not depend on how the current splits.
-FOLLOWER = dict(collector=5e3, wired_collector=4.5e3, pulldown=19e3)
+# Cascode bases under VCC
+# The Q-side cascodes sit 0.2 V under VCC, so the Q-side transistors stay under 0.3 V Vbc at q = 0;
+# the reference sides take 0.3 V. VX holds the bases of the split tails.
+CHAIN_NX = 4
+CASCODE_Q = 0.2
+CASCODE_REFERENCE = 0.3
+SPLIT = 1.25
+CHAIN_REST = 0.85
+BIAS_CAP = (7.0, 7.0)
 
-# Inverting pairs and output followers
-# The series resistors take the extra Vce of the pairs without moving the output level.
-OUTPUT_NX = 8
-OUTPUT = dict(load=1.06e3, series=4.5e3, dummy=5.5e3, pulldown=4.3e3)
+# Input bias
+# An open input settles a VBE and 0.2 V under VCC, between VR05 and VR15.
+BIAS_NX = 4
+BIAS_DROP = 0.255
+BIAS_REST = 1.05
+INPUT_BIAS = 50e3
+
+# Input resistor
+# With the line held at VCC the Q-side transistors saturate against their cascodes and would take
+# every tail current through their bases; 150 Ohm holds the pin current under 1 mA.
+INPUT_SERIES = 150.0
+
+# Local decoupling of the references
+REFERENCE_CAP = (22.0, 22.0)
+
+# Partial results and the half-current level
+# MID takes 3/8 of a switch current, so a binary 1 sees more overdrive than a 0 and the
+# high output level leaks less through the two wired inputs.
+SWITCH_NX = 16
+SWITCH_LOAD = 625.0
+MID_NX = 6
+MID_COLLECTOR_DROP = 0.7
+
+# Wired minimum, inverting stages and output followers at JF
+GATE_NX = 16
+GATE_LOAD = 590.0
+PULLDOWN = 4.3e3
 
 
 def devices():
     """Every device as (name, kind, nets, parameters), nets in C B E or P M order."""
     found = Devices()
-    npn, resistor = found.npn, found.resistor
+    npn, resistor, capacitor = found.npn, found.resistor, found.capacitor
 
     def source(name, collector, count):
         found.source(f"S{name}", collector, count, EMITTER)
@@ -61,62 +81,79 @@ def devices():
     # Take IREF into its diode and copy it onto VCS
     found.bias(SERVO, EMITTER, DECOUPLING)
 
+    # Hang the cascode bases and VX from VCC
+    chain = CHAIN_NX * IREF
+    resistor("RYQ", "VCC", "VYQ", CASCODE_Q / chain)
+    resistor("RYR", "VYQ", "VYR", (CASCODE_REFERENCE - CASCODE_Q) / chain)
+    resistor("RYX", "VYR", "VX", (SPLIT - CASCODE_REFERENCE) / chain)
+    resistor("RYK", "VX", "KY", CHAIN_REST / chain)
+    source("Y", "KY", CHAIN_NX)
+    for net in ("VYQ", "VYR", "VX"):
+        capacitor(f"C{net}", "VCC", net, *BIAS_CAP)
+
     # Hold an open input between VR05 and VR15
-    resistor("RQA", "Q", "VR05", INPUT_BIAS, 0.5)
-    resistor("RQB", "Q", "VR15", INPUT_BIAS, 0.5)
+    bias = BIAS_NX * IREF
+    npn("QDB", "VCC", "VCC", "DB")
+    resistor("RDB", "DB", "VB", BIAS_DROP / bias)
+    resistor("RDK", "VB", "KB", BIAS_REST / bias)
+    source("B", "KB", BIAS_NX)
+    resistor("RQB", "Q", "VB", INPUT_BIAS, 0.5)
+    resistor("RQI", "Q", "QI", INPUT_SERIES, 2.0)
 
-    # Hang the comparator loads from one common-mode resistor
-    resistor("RCM", "VCC", "CM", COMMON)
-    for net in ("B1L", "B01", "B02", "D05", "D25"):
-        resistor(f"RL{net}", "CM", net, LOAD)
-    resistor("RLMID", "CM", "MID", LOAD)
-    resistor("RTMID", "MID", "TMID", MID_DROP / (UNIT / 2))
-    source("MID", "TMID", UNIT_NX // 2)
+    # Decouple each reference to VCC
+    for reference in ("VR05", "VR15", "VR25"):
+        capacitor(f"CD{reference[2:]}", "VCC", reference, *REFERENCE_CAP)
 
-    # Compare q with VR05 and VR15 over tail resistors
-    for tag, q_side, reference_side in (("05", "D05", "B01"), ("15", "B02", "B1L")):
-        npn(f"QP{tag}A", q_side, "Q", f"T{tag}", PAIR_NX)
-        npn(f"QP{tag}B", reference_side, f"VR{tag}", f"T{tag}", PAIR_NX)
-        resistor(f"RT{tag}", f"T{tag}", f"K{tag}", TAIL_DROP / UNIT)
-        source(tag, f"K{tag}", UNIT_NX)
+    # Compare q with each reference over a resistor tail, cascoded, into loads under CM
+    resistor("RCM", "VCC", "CM", PREAMP_COMMON, 8.0)
+    for tag in ("05", "15", "25"):
+        npn(f"QP{tag}A", f"CA{tag}", "QI", f"T{tag}")
+        npn(f"QP{tag}B", f"CB{tag}", f"VR{tag}", f"T{tag}")
+        resistor(f"RT{tag}", f"T{tag}", "VEE", TAIL[tag])
+        npn(f"QK{tag}A", f"PA{tag}", "VYQ", f"CA{tag}")
+        npn(f"QK{tag}B", f"PB{tag}", "VYR", f"CB{tag}")
+        resistor(f"RKA{tag}", f"CA{tag}", "VEE", KEEP_ALIVE, 0.5)
+        resistor(f"RKB{tag}", f"CB{tag}", "VEE", KEEP_ALIVE, 0.5)
+        resistor(f"RL{tag}A", "CM", f"PA{tag}", PREAMP_LOAD)
+        resistor(f"RL{tag}B", "CM", f"PB{tag}", PREAMP_LOAD)
 
-    # Compare q with VR25 over a split tail
-    npn("QP25A", "D25", "Q", "T25", PAIR_NX)
-    npn("QP25B", "B02", "VR25", "T25", PAIR_NX)
-    npn("QH25", "T25", "VCB", "K25", CASCODE_NX)
-    source("25", "K25", UNIT_NX)
+    # Steer the partial results: b01 on the VR05 switch, b1 and b02 on the VR15 switch, b02 on the VR25 switch
+    # PA is high when q is above the threshold, PB when it is below.
+    for net in ("B01", "B02", "B1L"):
+        resistor(f"RL{net}", "VCC", net, SWITCH_LOAD)
+    for tag, above, below in (("05", "B01", "VCC"), ("15", "B1L", "B02"), ("25", "B02", "VCC")):
+        npn(f"QS{tag}A", above, f"PA{tag}", f"U{tag}")
+        npn(f"QS{tag}B", below, f"PB{tag}", f"U{tag}")
+        npn(f"QH{tag}", f"U{tag}", "VX", f"K{tag}")
+        source(tag, f"K{tag}", SWITCH_NX)
 
-    # Hang the cascode base from VCC
-    c = CHAIN
-    resistor("RKA", "VCC", "KM", c["offset"])
-    resistor("RKU", "KM", "KB", c["upper"], 0.5)
-    resistor("RKL", "KB", "VCB", c["lower"], 0.5)
-    resistor("RKC", "KM", "KC", c["collector"])
-    npn("QKM", "KC", "KB", "VCB")
-    source("K", "VCB", UNIT_NX)
+    # Set MID between the high and low partial-result levels
+    resistor("RLMID", "VCC", "MID", SWITCH_LOAD)
+    resistor("RCMID", "MID", "MC", MID_COLLECTOR_DROP / (MID_NX * IREF))
+    npn("QHM", "MC", "VX", "KM")
+    source("M", "KM", MID_NX)
 
-    # Take the minimum of b01 and b02 on B0L, and follow B1L and MID at the same level
-    f = FOLLOWER
-    resistor("RCW", "VCC", "CW", f["wired_collector"])
-    npn("QF01", "CW", "B01", "B0L")
-    npn("QF02", "CW", "B02", "B0L")
-    for net, follower, emitter in (("B1L", "QF1L", "B1F"), ("MID", "QFM", "MIDF")):
-        resistor(f"RC{follower[1:]}", "VCC", f"C{follower[1:]}", f["collector"])
-        npn(follower, f"C{follower[1:]}", net, emitter)
-    for emitter in ("B0L", "B1F", "MIDF"):
-        resistor(f"RP{emitter}", emitter, "VEE", f["pulldown"], 0.5)
+    # Take the minimum of b01 and b02 on the wired emitters B0L, against MID
+    resistor("RO0", "VCC", "O0", GATE_LOAD)
+    resistor("RO0N", "VCC", "O0N", GATE_LOAD)
+    npn("QF01", "O0", "B01", "B0L")
+    npn("QF02", "O0", "B02", "B0L")
+    npn("QR0", "O0N", "MID", "B0L")
+    npn("QH0", "B0L", "VX", "K0")
+    source("G0", "K0", GATE_NX)
 
-    # Invert each bit against MIDF and follow it at JF
-    o = OUTPUT
-    for bit, follower in (("1", "B1F"), ("0", "B0L")):
-        resistor(f"RO{bit}", "VCC", f"O{bit}", o["load"])
-        resistor(f"RN{bit}A", f"O{bit}", f"N{bit}A", o["series"])
-        resistor(f"RN{bit}B", "VCC", f"N{bit}B", o["dummy"])
-        npn(f"QN{bit}A", f"N{bit}A", follower, f"TN{bit}")
-        npn(f"QN{bit}B", f"N{bit}B", "MIDF", f"TN{bit}")
-        source(f"N{bit}", f"TN{bit}", OUTPUT_NX)
+    # Compare b1 with MID in the same way
+    resistor("RO1", "VCC", "O1", GATE_LOAD)
+    resistor("RO1N", "VCC", "O1N", GATE_LOAD)
+    npn("QF1L", "O1", "B1L", "G1")
+    npn("QR1", "O1N", "MID", "G1")
+    npn("QH1", "G1", "VX", "K1")
+    source("G1", "K1", GATE_NX)
+
+    # Follow each output at JF
+    for bit in ("1", "0"):
         npn(f"QO{bit}", "VCC", f"O{bit}", f"B{bit}")
-        resistor(f"RPO{bit}", f"B{bit}", "VEE", o["pulldown"])
+        resistor(f"RPO{bit}", f"B{bit}", "VEE", PULLDOWN)
 
     # Tie the substrate
     found.tap("RTAP")
