@@ -14,7 +14,7 @@ LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LAYOUT_LIB := quad/layout.py quad/kitlef.py quad/autolayout.py quad/router.py
 
-.PHONY: all netlists layouts lefs extracted tables check test signoff pending update-lef clean
+.PHONY: all netlists layouts lefs extracted tables check test signoff pending update-lef stacks clean
 .SECONDEXPANSION:
 
 all: netlists layouts lefs extracted tables
@@ -54,6 +54,14 @@ tables: $(NETLISTS) $(LAYOUTS) $(LEFS)
 
 update-lef: $(LEFS)
 	cp $(LEFS) lef/
+
+# Headroom of every stack from the last whole sign-off run, for the datasheet
+HEADROOM_RUN := build/signoff/central/spec/headroom
+stacks:
+	@test -d $(HEADROOM_RUN) || { echo "no headroom run in $(HEADROOM_RUN): run make signoff first"; exit 1; }
+	$(PYTHON) -m quad.stacks --netlist $(HEADROOM_RUN)/tt/cells.spice --netlist benches/follower.spice \
+		--netlist benches/iref_load.spice $(HEADROOM_RUN) > build/stacks.rst
+	mv build/stacks.rst doc/stacks.rst
 
 test: $(NETLISTS) $(LAYOUTS) $(LEFS) $(EXTRACTED)
 	$(PYTHON) -m pytest tests -q

@@ -8,7 +8,7 @@ The loop is specified at 2.5 Gbaud (5 Gb/s a pin) at the typical and the slow co
 Decoder
 -------
 
-QDEC2 compares q against VR05, VR15 and VR25 in three comparators, restores constant levels for the partial results b01, b02 and b1 in three current switches, takes b0 as the minimum of b01 and b02 on two wired emitters against a half-current level, and drives B1 and B0 through followers at the binary ECL levels (VR05 plus and minus 0.1 V). It draws 5.5 mA at tt.
+QDEC2 compares q against VR05, VR15 and VR25 in three comparators, restores constant levels for the partial results b01, b02 and b1 in three current switches, takes b0 as the minimum of b01 and b02 on two wired emitters against a half-current level, and drives B1 and B0 through followers at the binary ECL levels (VR05 plus and minus 0.1 V). It draws 5.6 mA at tt.
 
 The delay of a transition runs from q crossing the reference that sets the output's final value (VR15 for B1, the last reference passed for B0) to the output crossing VR05. The input moves between levels with 80 ps edges (20 % of a 2.5 Gbaud symbol), and each output drives 10 fF. The table gives the worst of the 12 level transitions, from the bench dec_tran of the sign-off run ``signoff run signoff/central.toml`` of 2026-12-20 on the extracted cell.
 
@@ -21,17 +21,24 @@ The delay of a transition runs from q crossing the reference that sets the outpu
      - Worst falling output
      - Limit
    * - tt (3.3 V, 25 °C)
-     - 61.1 ps (q 1 to 2, B0 falling)
-     - 58.1 ps
-     - 61.1 ps
+     - 69.1 ps (q 3 to 1, B1 falling)
+     - 67.0 ps
+     - 69.1 ps
      - 100 ps
    * - ss (3.0 V, 125 °C)
-     - 79.3 ps (q 3 to 2, B0 falling)
-     - 70.7 ps
-     - 79.3 ps
+     - 87.9 ps (q 2 to 1, B1 falling)
+     - 78.9 ps
+     - 87.9 ps
      - 100 ps
 
-Eight decoders on one QREF that switch together from q = 0 to q = 3 and back move the references by at most 5.9 mV at tt and 5.5 mV at ss (bench ref_switch, same run), because every QDEC2 decouples VR05, VR15 and VR25 to VCC with about 0.7 pF each.
+Eight decoders on one QREF that switch together from q = 0 to q = 3 and back move the references by at most 4.6 mV at tt and 4.4 mV at ss (bench ref_switch, same run), because every QDEC2 decouples VR05, VR15 and VR25 to VCC with about 0.7 pF each.
+
+Headroom
+--------
+
+Every npn13G2 that conducts 10 uA or more stays under 1.5 V Vce and above -0.3 V Vcb (0.3 V forward) at five corners: tt, ss, ff, hot (3.6 V, 125 °C, bcs) and cold (3.0 V, -40 °C, wcs). Hot gives the largest Vce, because VBE is lowest there, and cold the least headroom. The paper asks for more, a collector never below its base, and the last column shows where the cells give that up. The table comes from the headroom bench of the sign-off run of 2026-12-20 (QREF, QENC2 in its four input states into QTERM, QDEC2 at its four levels, with and without the reference lines loaded), and is written by ``make stacks``.
+
+.. include:: stacks.rst
 
 Pad limits
 ----------
@@ -74,8 +81,8 @@ With Q at VCC the input transistors saturate against their cascodes, and the 150
      - Current in each follower emitter
      - Limit
    * - ff (3.6 V, -40 °C)
-     - 43.1 mA
-     - 3.08 mA
+     - 43.2 mA
+     - 3.09 mA
      - 3 mA an emitter
 
 The follower's limit transistor holds the short-circuit current near the emitter limit but not under it, and the pad's Metal2 carries about 11 mA, so a short to VEE is outside the absolute range. This miss is listed in signoff/pending.

@@ -26,7 +26,7 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - serious
      - Followers ran at several times the planned density. Binary 0 sat too close to VR05, and QREF's replicas and QENC2 both went over their current budgets.
      - Every follower that is compared with a QREF reference runs at one density, JF. Binary levels are defined as VR05 ± ΔV/2, and QENC2's 12 mA includes the constant pull-down.
-     - QENC2's follower is two Nx=8 devices at about 0.5 mA an emitter over a 290 Ohm pull-down (7.7 mA at q = 0 at ss, above the 6.3 mA a full-scale falling step draws there), and enc_dc's icc_ma holds QENC2 at 10.7 mA at tt; the headroom bench's ic_emitter_max_ma covers it in all four states; binary levels by dec_dc's out_margin_min_mv with QDEC2; QREF's replica followers at JF in the qref bench.
+     - QENC2's follower is two Nx=8 devices at about 0.5 mA an emitter over a 290 Ohm pull-down (7.7 mA at q = 0 at ss, above the 6.3 mA a full-scale falling step draws there), and enc_dc's icc_ma holds QENC2 at 10.9 mA at tt; the headroom bench's ic_emitter_max_ma covers it in all four states; binary levels by dec_dc's out_margin_min_mv with QDEC2; QREF's replica followers at JF in the qref bench.
    * - R4. Step at the pad too small at ss
      - serious
      - The follower's VBE moved with each level into the termination and base current loaded RL. At ss the step at the pad fell below the 0.17 V limit.
@@ -61,7 +61,7 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - minor
      - A 2 I source drawn as one emitter with half the emitter resistance gave well under 2 I, which shrank the step from q = 1 to q = 2.
      - Every current source is drawn at one density, with Nx in proportion to its current.
-     - QREF's replica sources drawn at one density (emitter counts 1, 3, 5), checked by tests/test_qref_spacing.py; QENC2's switch tails fed by Nx=10 sources at IREF an emitter, two for I and four for 2 I, checked by tests/test_qenc2_step.py.
+     - QREF's replica sources drawn at one density (emitter counts 1, 3, 5), checked by tests/test_qref_spacing.py; QENC2's switch tails fed by Nx=5 sources at IREF an emitter, four for I and eight for 2 I, checked by tests/test_qenc2_step.py.
    * - R11. Base current moving the references
      - minor
      - The base current of sixteen cells on a simple follower driver moved VR25 by more than the 5 mV allowed.
@@ -82,11 +82,21 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - The receiver's VEE-side termination resistor and its contacts carried more than rppd's 1.2 mA/um and 0.3 mA a contact.
      - The parallel termination is gone (R1). Sign-off does not check current density, so the project's own check covers the follower, its pull-down, QTERM and the rails.
      - the project's current-density check (listed in signoff/pending); QTERM's resistor is drawn 16 um wide for the edge current.
+   * - R15. Device window at the extremes the kit's corners miss
+     - serious
+     - At 3.6 V and 125 °C the bias servo's helper QVH reached Vce 1.72 V and QREF's QSA went 0.56 V into saturation; at 3.0 V and -40 °C QDEC2's VR25 tail source saturated at Vcb -0.75 V and QREF's VR25 stage-1 source at -0.51 V. QENC2's input buffers and their sources, its weighted-switch sources and QREF's buffer tails also crossed a limit at one of the two corners. tt, ss and ff all passed.
+     - The locked limits now bind at the corners hot and cold too. The servo's helper hangs its collector on a divider (VCC-tracking by about 0.7). QREF's QSA takes its collector drop from a diode (QSD), its replica cascodes sit lower, and each reference buffer's stage-1 and stage-2 tail resistors centre their sources between the cold Vcb and the hot Vce. QENC2's input buffers run a smaller common-mode drop and a larger tail resistor, and its cascode base sits 80 mV higher. QDEC2's comparators stand on resistor tails (R16), because no source fits under the VR25 pair at 3.0 V and -40 °C.
+     - the headroom bench at all five corners (vce_max, no_saturation, emitter_current), and the stack table of the datasheet, written by quad/stacks.py from the same run.
    * - R16. QDEC2 too slow for the loop
      - serious
      - QDEC2 took 155 ps to 341 ps from q crossing a reference to its output crossing VR05, rising B1 about 100 ps slower than falling, and closed the eye at 2.5 Gbaud to 0.19 UI at ss. Its 100 uA tails drove 4 kOhm loads, its followers slewed into 19 kOhm pull-downs, and it drew 2.4 mA of its 6 mA.
      - QDEC2 is rebuilt in four current-mode stages: three comparators on resistor tails with cascoded collectors, three partial-result switches on split tails that restore constant levels (b01 on the VR05 switch, b1 and b02 on the VR15 switch, b02 on the VR25 switch), the wired minimum of b01 and b02 as one emitter-coupled stage against a half-current level MID (and b1 against MID), and followers at JF. The input's weak bias no longer returns to VR05 and VR15 but to a VBE-tracking node of the cell's own, and each decoder decouples the three references to VCC with cap_cmim.
      - dec_tran (delay_max_ps over the 12 level transitions at tt and ss), dec_skew (worst rising and worst falling delay within a third), ref_switching (eight decoders switching together from q = 0 to q = 3 and back, references within 10 mV) and tests/test_dec_delay.py, which times one transition again with a single step and ngspice's own measurement. dec_dc, the headroom rows and both QDEC2 faults run on the new cell.
+   * - R17. Encoder level margin under mismatch
+     - serious
+     - 30 mismatch samples at tt gave an encoder margin of 54.8 mV at worst, 4 samples under 70 mV, against 80.0 mV without mismatch.
+     - The encoder's step now equals QREF's reference spacing (I RL 0.200 V, 195.5 mV at the pad at tt), which moved the nominal margin from 82.6 mV to 95.7 mV at tt. A sensitivity run (20 to 30 samples with mismatch in one group of devices at a time, the rest without) found the unit-current chain to dominate: the servo that copies IREF onto VCS (about 8 mV at q = 3 for one device a side) and QENC2's sources (3.8 mV) on the encoder side, and QREF's VR25 replica sources (6.2 mV) and bias diode (4.7 mV) on the reference side, ahead of QREF's buffer pairs and replica followers (about 3 mV each). The servo pair is two devices a side at twice the current in QENC2, the weighted currents are split over sources of Nx = 5, and QREF's VR25 sources and its bias diode are split over several devices.
+     - enc_margin_mismatch (30 samples at tt) in the sign-off run.
    * - R18. A dead reference line passes every bench
      - minor
      - With the emitter resistor of QREF's IREF12 source removed, every bench still passed, because the qref bench read only IREF0 and IREF15.
@@ -113,10 +123,10 @@ These cases were found by reading the fixed plan and the specification against e
      - QREF decouples each reference to VCC with cap_cmim, so the references follow VCC. The supply and ground bond wires and eight links switching together go into the loop bench, listed in signoff/pending.
    * - 3\. A link between two chips on one board supply leaves no margin for the temperature difference between them.
      - still open, listed
-     - tests/test_temperature_offset.py puts the extracted QENC2 on its own QREF at 25 °C and the receiving QREF at 85 °C. The q = 0 level then stands 51.7 mV above VR05, against 99.3 mV at one temperature, which is under the 70 mV that enc_margin asks. The test stays in as an expected failure. Two QARRAY copies, each with its own VCC and temperature, and a stated temperature difference in the datasheet are listed in signoff/pending.
+     - tests/test_temperature_offset.py puts the extracted QENC2 on its own QREF at 25 °C and the receiving QREF at 85 °C. The q = 0 level then stands 51.8 mV above VR05, against 99.4 mV at one temperature, which is under the 70 mV that enc_margin asks. The test stays in as an expected failure. Two QARRAY copies, each with its own VCC and temperature, and a stated temperature difference in the datasheet are listed in signoff/pending.
    * - 4\. QTERM cannot keep the follower's short-circuit current under the emitter limit.
      - still open, listed
-     - QTERM's resistance is fixed by the 50 Ohm match at about 41 Ohm, so the limit belongs in QENC2's follower. QENC2 has a limit transistor (QLIM) that pulls the summing node down once the follower current drops FC a VBE under its base. tests/test_short_circuit.py shorts the pad to VEE at ff with the extracted QENC2: 43.1 mA flows into the short, 3.08 mA an emitter against 3 mA, because QLIM saturates and the collector resistor cannot grow without breaking the follower's Vcb. The test stays in as an expected failure.
+     - QTERM's resistance is fixed by the 50 Ohm match at about 41 Ohm, so the limit belongs in QENC2's follower. QENC2 has a limit transistor (QLIM) that pulls the summing node down once the follower current drops FC a VBE under its base. tests/test_short_circuit.py shorts the pad to VEE at ff with the extracted QENC2: 43.2 mA flows into the short, 3.09 mA an emitter against 3 mA, because QLIM saturates and the collector resistor cannot grow without breaking the follower's Vcb. The test stays in as an expected failure.
    * - 5\. A single QTAP cannot feed a full group within the 10 mV VCC drop.
      - not built yet
      - The row carries VCC on TopMetal2 over TopMetal1 in two bands (17 to 29 um and 71 to 99 um from the pad edge, 40 um in all) and VEE in two TopMetal1 bands. With the sheet resistance of the kit's tech LEF (0.0145 Ohm for TopMetal2, 0.021 Ohm for TopMetal1), a hand calculation gives about 22 mV over a full group of 1360 um and 150 mA fed from one end, and about 5.5 mV with a QTAP at each end. QTAP and the group bench are listed in signoff/pending.

@@ -210,136 +210,143 @@ MACRO QENC2
   END VR25
   OBS
     LAYER Metal1 ;
-      RECT 0.000 24.000 76.000 28.000 ;
+      RECT 0.000 24.000 32.000 28.000 ;
       RECT 0.000 32.000 36.000 36.000 ;
-      RECT 0.000 36.000 40.000 44.000 ;
-      RECT 0.000 44.000 36.000 52.000 ;
-      RECT 0.000 52.000 32.000 60.000 ;
-      RECT 0.000 60.000 16.000 64.000 ;
-      RECT 0.000 68.000 4.000 80.000 ;
+      RECT 0.000 36.000 20.000 44.000 ;
+      RECT 0.000 44.000 28.000 60.000 ;
+      RECT 0.000 60.000 76.000 64.000 ;
+      RECT 0.000 72.000 24.000 76.000 ;
+      RECT 0.000 80.000 20.000 84.000 ;
       RECT 4.000 28.000 12.000 32.000 ;
-      RECT 4.000 72.000 16.000 80.000 ;
+      RECT 4.000 68.000 8.000 72.000 ;
+      RECT 4.000 76.000 24.000 80.000 ;
       RECT 16.000 28.000 20.000 32.000 ;
       RECT 20.000 0.000 56.000 8.000 ;
-      RECT 20.000 60.000 76.000 64.000 ;
-      RECT 20.000 68.000 24.000 72.000 ;
+      RECT 20.000 68.000 28.000 72.000 ;
       RECT 24.000 8.000 36.000 12.000 ;
-      RECT 24.000 28.000 32.000 32.000 ;
-      RECT 40.000 28.000 60.000 32.000 ;
-      RECT 40.000 32.000 56.000 52.000 ;
-      RECT 40.000 64.000 52.000 72.000 ;
-      RECT 52.000 64.000 76.000 68.000 ;
-      RECT 56.000 36.000 72.000 44.000 ;
-      RECT 56.000 44.000 68.000 52.000 ;
+      RECT 24.000 28.000 48.000 32.000 ;
+      RECT 24.000 36.000 64.000 44.000 ;
+      RECT 32.000 44.000 64.000 60.000 ;
+      RECT 32.000 64.000 68.000 68.000 ;
+      RECT 32.000 68.000 64.000 72.000 ;
+      RECT 36.000 24.000 68.000 28.000 ;
+      RECT 40.000 32.000 76.000 36.000 ;
+      RECT 56.000 28.000 72.000 32.000 ;
       RECT 60.000 0.000 72.000 4.000 ;
       RECT 60.000 12.000 72.000 16.000 ;
+      RECT 64.000 44.000 80.000 52.000 ;
+      RECT 68.000 64.000 72.000 72.000 ;
     LAYER Metal2 ;
-      RECT 0.000 24.000 76.000 28.000 ;
-      RECT 0.000 28.000 20.000 32.000 ;
-      RECT 0.000 32.000 60.000 36.000 ;
-      RECT 0.000 36.000 68.000 40.000 ;
-      RECT 0.000 40.000 64.000 52.000 ;
-      RECT 0.000 52.000 32.000 56.000 ;
-      RECT 0.000 56.000 16.000 64.000 ;
-      RECT 0.000 64.000 4.000 72.000 ;
-      RECT 0.000 72.000 16.000 80.000 ;
-      RECT 8.000 20.000 12.000 24.000 ;
-      RECT 8.000 64.000 16.000 72.000 ;
+      RECT 0.000 24.000 60.000 28.000 ;
+      RECT 0.000 28.000 48.000 32.000 ;
+      RECT 0.000 32.000 52.000 56.000 ;
+      RECT 0.000 56.000 36.000 60.000 ;
+      RECT 0.000 60.000 60.000 64.000 ;
+      RECT 0.000 64.000 8.000 72.000 ;
+      RECT 0.000 72.000 16.000 76.000 ;
+      RECT 0.000 76.000 12.000 80.000 ;
+      RECT 0.000 80.000 20.000 84.000 ;
+      RECT 16.000 64.000 24.000 80.000 ;
       RECT 20.000 0.000 24.000 4.000 ;
-      RECT 20.000 4.000 24.000 24.000 ;
-      RECT 20.000 56.000 36.000 64.000 ;
-      RECT 20.000 64.000 28.000 72.000 ;
-      RECT 24.000 4.000 28.000 12.000 ;
-      RECT 24.000 28.000 60.000 32.000 ;
-      RECT 24.000 72.000 24.590 99.210 ;
+      RECT 20.000 4.000 28.000 12.000 ;
+      RECT 20.000 12.000 24.000 24.000 ;
+      RECT 24.000 64.000 24.590 99.210 ;
       RECT 24.000 99.210 24.210 100.000 ;
-      RECT 24.590 72.000 28.000 100.000 ;
+      RECT 24.590 64.000 28.000 100.000 ;
       RECT 28.000 0.000 30.490 1.000 ;
-      RECT 28.000 1.000 36.000 12.000 ;
-      RECT 28.000 16.000 32.000 24.000 ;
-      RECT 36.000 1.000 46.490 8.000 ;
-      RECT 36.000 12.000 40.000 24.000 ;
-      RECT 36.000 52.000 44.000 64.000 ;
-      RECT 40.000 68.000 44.000 72.000 ;
-      RECT 46.490 0.000 56.000 8.000 ;
-      RECT 48.000 52.000 52.000 56.000 ;
-      RECT 48.000 56.000 76.000 68.000 ;
-      RECT 48.000 68.000 52.000 76.000 ;
-      RECT 56.000 0.000 72.000 4.000 ;
-      RECT 56.000 68.000 56.390 99.210 ;
+      RECT 28.000 1.000 32.000 12.000 ;
+      RECT 32.000 1.000 36.000 24.000 ;
+      RECT 32.000 64.000 56.000 72.000 ;
+      RECT 36.000 1.000 46.490 4.000 ;
+      RECT 36.000 4.000 56.000 8.000 ;
+      RECT 40.000 56.000 48.000 60.000 ;
+      RECT 46.490 0.000 72.000 4.000 ;
+      RECT 52.000 28.000 60.000 56.000 ;
+      RECT 52.000 56.000 56.000 60.000 ;
+      RECT 56.000 64.000 56.390 99.210 ;
       RECT 56.000 99.210 56.010 100.000 ;
-      RECT 56.390 68.000 60.000 100.000 ;
+      RECT 56.390 64.000 60.000 100.000 ;
       RECT 60.000 12.000 72.000 16.000 ;
-      RECT 64.000 40.000 76.000 56.000 ;
-      RECT 68.000 28.000 72.000 40.000 ;
-      RECT 76.000 20.000 80.000 24.000 ;
+      RECT 60.000 24.000 64.000 76.000 ;
+      RECT 64.000 16.000 68.000 76.000 ;
+      RECT 68.000 28.000 72.000 64.000 ;
+      RECT 68.000 68.000 72.000 72.000 ;
+      RECT 72.000 32.000 76.000 64.000 ;
+      RECT 76.000 24.000 80.000 28.000 ;
+      RECT 76.000 44.000 80.000 52.000 ;
     LAYER Metal3 ;
-      RECT 0.000 48.000 52.000 52.000 ;
-      RECT 0.000 56.000 64.000 60.000 ;
-      RECT 0.000 60.000 68.000 64.000 ;
-      RECT 0.000 68.000 48.000 72.000 ;
+      RECT 0.000 36.000 76.000 40.000 ;
+      RECT 0.000 60.000 76.000 64.000 ;
+      RECT 4.000 28.000 8.000 32.000 ;
       RECT 4.000 32.000 72.000 36.000 ;
-      RECT 4.000 36.000 64.000 40.000 ;
-      RECT 4.000 40.000 76.000 44.000 ;
+      RECT 4.000 40.000 68.000 44.000 ;
       RECT 4.000 44.000 8.000 48.000 ;
-      RECT 4.000 52.000 40.000 56.000 ;
-      RECT 4.000 72.000 48.000 76.000 ;
-      RECT 8.000 20.000 76.000 24.000 ;
-      RECT 8.000 24.000 28.000 28.000 ;
-      RECT 8.000 28.000 12.000 32.000 ;
-      RECT 16.000 28.000 28.000 32.000 ;
+      RECT 4.000 48.000 20.000 52.000 ;
+      RECT 4.000 56.000 76.000 60.000 ;
+      RECT 4.000 68.000 40.000 72.000 ;
+      RECT 4.000 72.000 68.000 76.000 ;
+      RECT 8.000 24.000 76.000 28.000 ;
+      RECT 12.000 52.000 16.000 56.000 ;
+      RECT 12.000 64.000 48.000 68.000 ;
+      RECT 16.000 44.000 48.000 48.000 ;
       RECT 20.000 4.000 56.000 12.000 ;
-      RECT 20.000 44.000 64.000 48.000 ;
+      RECT 20.000 28.000 60.000 32.000 ;
+      RECT 24.000 48.000 28.000 52.000 ;
       RECT 28.000 0.000 72.000 4.000 ;
-      RECT 28.000 16.000 36.000 20.000 ;
-      RECT 36.000 12.000 40.000 20.000 ;
-      RECT 40.000 28.000 48.000 32.000 ;
-      RECT 48.000 24.000 52.000 32.000 ;
-      RECT 48.000 64.000 52.000 76.000 ;
-      RECT 52.000 64.000 60.000 72.000 ;
+      RECT 32.000 12.000 40.000 16.000 ;
+      RECT 32.000 48.000 36.000 52.000 ;
+      RECT 36.000 16.000 40.000 24.000 ;
+      RECT 40.000 48.000 52.000 52.000 ;
+      RECT 52.000 16.000 68.000 20.000 ;
       RECT 60.000 12.000 72.000 16.000 ;
-      RECT 64.000 44.000 68.000 52.000 ;
-      RECT 68.000 56.000 72.000 64.000 ;
+      RECT 60.000 44.000 72.000 48.000 ;
+      RECT 60.000 52.000 68.000 56.000 ;
+      RECT 60.000 68.000 64.000 72.000 ;
+      RECT 64.000 28.000 68.000 32.000 ;
+      RECT 68.000 48.000 76.000 52.000 ;
+      RECT 68.000 68.000 72.000 72.000 ;
       RECT 76.000 16.000 80.000 17.800 ;
       RECT 76.000 17.800 78.250 18.400 ;
       RECT 76.000 18.400 78.550 32.000 ;
       RECT 78.550 17.800 80.000 32.000 ;
     LAYER Metal4 ;
-      RECT 4.000 48.000 8.000 76.000 ;
-      RECT 12.000 36.000 16.000 64.000 ;
-      RECT 12.000 68.000 16.000 76.000 ;
-      RECT 16.000 36.000 20.000 60.000 ;
+      RECT 4.000 32.800 12.000 33.400 ;
+      RECT 4.000 35.400 12.000 36.000 ;
+      RECT 4.000 36.000 32.000 40.000 ;
+      RECT 4.000 40.000 36.000 64.000 ;
+      RECT 8.000 68.000 28.000 76.000 ;
+      RECT 12.000 64.000 28.000 68.000 ;
+      RECT 16.000 32.800 24.000 33.400 ;
+      RECT 16.000 35.400 24.000 36.000 ;
       RECT 24.000 8.000 36.000 12.000 ;
-      RECT 24.000 32.800 28.000 33.400 ;
-      RECT 24.000 35.400 28.000 36.000 ;
-      RECT 24.000 36.000 32.000 56.000 ;
-      RECT 24.000 56.000 28.000 64.000 ;
-      RECT 32.000 32.800 40.000 33.400 ;
-      RECT 32.000 35.400 36.000 64.000 ;
-      RECT 36.000 8.000 40.000 18.250 ;
+      RECT 36.000 12.000 40.000 18.250 ;
       RECT 36.000 18.550 40.000 18.850 ;
       RECT 36.000 19.150 40.000 19.450 ;
       RECT 36.000 19.750 40.000 20.000 ;
-      RECT 36.000 35.400 40.000 52.000 ;
-      RECT 40.000 68.000 44.000 72.000 ;
-      RECT 44.000 32.800 52.000 33.400 ;
-      RECT 44.000 35.400 52.000 52.000 ;
-      RECT 48.000 52.000 52.000 76.000 ;
-      RECT 52.000 36.000 60.000 60.000 ;
-      RECT 52.000 64.000 56.000 68.000 ;
+      RECT 36.000 32.800 44.000 33.400 ;
+      RECT 36.000 35.400 40.000 72.000 ;
+      RECT 40.000 35.400 44.000 76.000 ;
+      RECT 48.000 48.000 52.000 64.000 ;
+      RECT 52.000 8.000 56.000 18.250 ;
+      RECT 52.000 18.550 56.000 18.850 ;
+      RECT 52.000 19.150 56.000 19.450 ;
+      RECT 52.000 19.750 56.000 20.000 ;
+      RECT 52.000 40.000 56.000 64.000 ;
       RECT 56.000 12.000 72.000 16.000 ;
+      RECT 60.000 68.000 64.000 72.000 ;
+      RECT 68.000 68.000 72.000 72.000 ;
     LAYER Metal5 ;
-      RECT 12.000 60.000 16.000 72.000 ;
+      RECT 4.000 64.000 12.000 72.000 ;
+      RECT 12.000 60.000 16.000 64.000 ;
+      RECT 20.000 64.000 24.000 72.000 ;
       RECT 24.000 8.000 36.000 12.000 ;
       RECT 24.000 12.000 40.000 16.000 ;
       RECT 24.000 16.000 76.000 20.000 ;
       RECT 24.000 20.000 36.000 44.000 ;
-      RECT 24.000 60.000 28.000 64.000 ;
       RECT 40.000 20.000 76.000 40.000 ;
-      RECT 40.000 64.000 44.000 72.000 ;
-      RECT 48.000 64.000 52.000 72.000 ;
-      RECT 52.000 64.000 56.000 68.000 ;
       RECT 56.000 12.000 72.000 16.000 ;
+      RECT 60.000 64.000 64.000 72.000 ;
+      RECT 68.000 64.000 72.000 72.000 ;
     LAYER TopMetal1 ;
       RECT 0.000 40.000 80.000 72.000 ;
       RECT 36.000 16.000 72.000 20.000 ;

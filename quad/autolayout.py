@@ -191,27 +191,41 @@ class AutoLayout:
     def snap_up(self, value, origin):
         return origin + math.ceil((value - origin) / PITCH - 1e-9) * PITCH
 
-    def pack(self, names, x_start, y_start, x_end, y_end, gap=GAP):
-        """Shelf placement in rows from the bottom, wrapping to a new row where one is full."""
+    def pack(self, names, x_start, y_start, x_end, y_end, gap=GAP, first_fit=False):
+        """Shelf placement in rows from the bottom, wrapping to a new row where one is full.
+
+        With first_fit a device goes into the first row that has room for it, so the gaps that
+        the shelves leave at their right ends are used before a new row opens.
+        """
         by_name = {device.name.lower(): device for device in self.devices}
-        x, y, height = x_start, y_start, 0.0
+        rows = [[y_start, 0.0, x_start]]
         for name in names:
             device = by_name[name.lower()]
             width, tall, (left, below) = device.size
-            origin_x = self.snap_up(x + left, self.grid.x0)
-            if origin_x - left + width > x_end:
-                x, y, height = x_start, y + height + gap, 0.0
-                origin_x = self.snap_up(x + left, self.grid.x0)
-            origin_y = self.snap_up(y + below, self.grid.y0)
+
+            # Find a row with room, the last one first unless first_fit asks for the earliest
+            candidates = rows if first_fit else rows[-1:]
+            for row in candidates:
+                origin_x = self.snap_up(row[2] + left, self.grid.x0)
+                fits_height = row is rows[-1] or self.snap_up(row[0] + below, self.grid.y0) - below + tall <= row[0] + row[1]
+                if origin_x - left + width <= x_end and fits_height:
+                    break
+            else:
+                last = rows[-1]
+                row = [last[0] + last[1] + gap, 0.0, x_start]
+                rows.append(row)
+                origin_x = self.snap_up(row[2] + left, self.grid.x0)
+
+            origin_y = self.snap_up(row[0] + below, self.grid.y0)
             if origin_y - below + tall > y_end:
                 raise SystemExit(f"no room left for {name} below y = {y_end}")
             draw_device(self.drawing, self.grid, device, origin_x, origin_y)
-            x = origin_x - left + width + gap
-            height = max(height, origin_y - below + tall - y)
+            row[2] = origin_x - left + width + gap
+            row[1] = max(row[1], origin_y - below + tall - row[0])
             if device.model == "npn13g2":
                 self.implants.append(device_box(device, origin_x, origin_y))
         self.close_implant_gaps()
-        return y + height
+        return rows[-1][0] + rows[-1][1]
 
     def close_implant_gaps(self):
         """Fill pSD gaps under 0.31 um between packed transistors (pSD.b)."""
@@ -225,15 +239,15 @@ class AutoLayout:
         closed = region.sized(reach).sized(-reach) - region
         self.drawing.top.shapes(self.drawing.layout.layer(14, 0)).insert(closed)
 
-    def pack_rest(self, bottom, top, resistor_right=79.0):
+    def pack_rest(self, bottom, top, resistor_right=79.0, first_fit=False):
         """Pack every device not yet placed: transistors with shared rings, then taps and resistors."""
         rest = [device for device in self.devices if not device.terminals and device.name not in self.manual]
         transistors = [device.name for device in rest if device.model == "npn13g2"]
         taps = [device.name for device in rest if device.model == "ptap1"]
         resistors = [device.name for device in sorted(rest, key=lambda device: -micron(device.parameters.get("l", "0")))
                      if device.model in ("rppd", "rsil")]
-        middle = self.pack(transistors, 1.0, bottom, 79.0, top, gap=0.3)
-        self.pack(taps + resistors, 1.0, middle + 1.4, resistor_right, top, gap=0.6)
+        middle = self.pack(transistors, 1.0, bottom, 79.0, top, gap=0.3, first_fit=first_fit)
+        self.pack(taps + resistors, 1.0, middle + 1.4, resistor_right, top, gap=0.6, first_fit=first_fit)
 
     def standard_sites(self, nets):
         """Stack sites on the row's rails and lines, for the nets of this cell that reach them."""

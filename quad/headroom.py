@@ -73,6 +73,7 @@ class Figures:
     vcb: float
     ic: float
     nx: float
+    nodes: tuple = ()
 
     @property
     def ic_emitter(self):
@@ -260,6 +261,7 @@ def read_op_file(path, netlist):
             vcb=vc - voltage(base, device),
             ic=table[current],
             nx=nx,
+            nodes=(collector, base, emitter),
         ))
     return figures
 

@@ -60,16 +60,22 @@ class Devices(list):
 
         IREF runs into the same diode load that QREF is sized for, so the sources' base
         current is taken from the servo and never from IREF. The cap holds VCS against the
-        kick of the tails through the sources' collector capacitance.
+        kick of the tails through the sources' collector capacitance. The helper's collector
+        hangs on a divider, so it moves with only part of VCC and stays inside the device
+        window from 3.0 V at -40 C to 3.6 V at 125 C.
         """
         self.npn("QIN", "IREF", "IREF", "EIN")
         self.resistor("RIN", "EIN", "VEE", emitter)
-        self.npn("QVA", "VCS", "IREF", "VT")
-        self.npn("QVB", "VBX", "VCS", "VT")
+        sides = servo.get("sides", 1)
+        for index in range(sides):
+            suffix = "ABCDEFGH"[index] if sides > 1 else ""
+            self.npn(f"QVA{suffix}", "VCS", "IREF", "VT")
+            self.npn(f"QVB{suffix}", "VBX", "VCS", "VT")
         self.resistor("RVT", "VT", "VEE", servo["tail"])
         self.resistor("RVO", "VCC", "VO", servo["load"], 0.5)
         self.resistor("RVX", "VO", "VBX", servo["collector"], 0.5)
         self.resistor("RVH", "VCC", "VHC", servo["helper_collector"], 0.5)
+        self.resistor("RVG", "VHC", "VEE", servo["helper_bleed"], 0.5)
         self.npn("QVH", "VHC", "VO", "VCS")
         self.resistor("RVP", "VCS", "VEE", servo["pulldown"], 0.5)
         self.capacitor("CVCS", "VCS", "VEE", *decoupling)

@@ -15,7 +15,7 @@ IREF = 25e-6
 EMITTER = 0.2 / IREF
 
 # Bias servo
-SERVO = dict(tail=4e3, load=60e3, collector=20e3, helper_collector=16e3, pulldown=20e3)
+SERVO = dict(tail=4e3, load=60e3, collector=20e3, helper_collector=8.2e3, helper_bleed=20e3, pulldown=20e3)
 DECOUPLING = (30.0, 22.0)
 
 # Comparators

@@ -11,27 +11,32 @@ PORTS = ["VCC", "VEE", "B1", "B0", "OUT", "IREF", "VR05", "VR15", "VR25"] + [f"I
 
 # Currents
 # Every source emitter runs at IREF, as the bias diode does, so a source of n x IREF has Nx = n.
+# A unit current is four sources of Nx = 5, so their mismatch averages over more devices.
 IREF = 25e-6
 EMITTER = 0.2 / IREF
-SOURCE_NX = 10
-UNIT_SOURCES = 2
-BUFFER_SOURCES = 1
+SOURCE_NX = 5
+UNIT_SOURCES = 4
+BUFFER_SOURCES = 2
 
 # Summing and dummy loads
-# I RL is set above the 0.200 V step to make up for the follower's gain.
-LOAD = 412.0
+# I RL sets the step at the pad to QREF's reference spacing, so each level sits midway between two references.
+LOAD = 400.0
 LOAD_WIDTH = 4.0
 
 # Bias servo
-SERVO = dict(tail=4e3, load=60e3, collector=20e3, helper_collector=16e3, pulldown=20e3)
+# Two devices a side at twice the current halve the servo's offset, the largest share of the step's mismatch.
+SERVO = dict(sides=2, tail=2e3, load=30e3, collector=10e3, helper_collector=4.5e3, helper_bleed=10.6e3, pulldown=20e3)
 DECOUPLING = (30.0, 22.5)
 
-# Limit base and cascode base, 0.1 V and 1.5 V under VCC at 4 x IREF
+# Limit base and cascode base, 0.1 V and 1.42 V under VCC at 4 x IREF
+# The cascode base is set for the sources' Vcb at 3.0 V and -40 C; the cascodes keep 0.1 V to spare there.
 CHAIN_NX = 4
-CHAIN = dict(limit=1e3, cascode=14e3, collector=5e3)
+CHAIN = dict(limit=1e3, cascode=13.2e3, collector=5e3)
 
 # Input buffers
-BUFFER = dict(common=1.4e3, load=1.2e3, collector=1.2e3)
+# The common-mode resistor keeps the input transistors under 0.3 V Vbc at 3.6 V and 125 C, and the tail
+# resistor keeps their sources under 1.5 V Vce there.
+BUFFER = dict(common=1.22e3, load=1.2e3, collector=1.45e3)
 
 # Output follower
 FOLLOWER = dict(collector=28.0, collector_width=10.0, pulldown=290.0, pulldown_width=9.5)
@@ -72,7 +77,7 @@ def devices():
         npn(f"QW{bit}B", "DUM", f"D{bit}N", f"W{bit}")
         npn(f"QK{bit}", f"W{bit}", "VCB", f"K{bit}")
         for k in range(weight * UNIT_SOURCES):
-            source(f"S{bit}{'ABCD'[k]}", f"K{bit}", SOURCE_NX)
+            source(f"S{bit}{'ABCDEFGH'[k]}", f"K{bit}", SOURCE_NX)
     resistor("RL", "VCC", "SUM", LOAD, LOAD_WIDTH)
     resistor("RLD", "VCC", "DUM", LOAD, LOAD_WIDTH)
 

@@ -34,7 +34,8 @@ def main():
         auto.place_cap(name, 13.0 + 21.0 * index, row.UPPER_VCC[0] - 2.4 - length, "above")
 
     # Pack transistors with shared substrate rings, then the tap and the resistors
-    auto.pack_rest(1.0, HEIGHT - 1.0)
+    # QREF is the fullest cell, so every device takes the first row with room for it.
+    auto.pack_rest(1.0, HEIGHT - 1.0, first_fit=True)
 
     # Draw the row's rails, lines and straps
     drawing.lower_rails()

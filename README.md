@@ -31,6 +31,8 @@ make check
 
 After a layout change, run `make update-lef` to copy the rebuilt LEF into lef/ and commit it. Sign-off fails while the committed and rebuilt LEF differ.
 
+After a whole sign-off run, `make stacks` rewrites doc/stacks.rst, the datasheet's table of the worst Vce and Vcb of every stack over the five corners, from that run's headroom bench.
+
 ## Sign-off
 
 `signoff` is a tool that the project needs but does not contain. It is installed on the project's machines. A whole run takes minutes and leaves its report in build/signoff/central/report.json.
