@@ -1,7 +1,7 @@
 junctionquad central cells
 ==========================
 
-The central cells send two binary ECL bits through one pad as one four-level signal. QENC2 drives the line through QTERM at the transmitting pad, QDEC2 reads it at the receiving pad against the three references of QREF, and every level is referred to the shared VCC (the chip's IOVDD, 3.0 V to 3.6 V). The tables of levels and rates per cell come with the loop bench. This page gives the decoder's timing and what you need to connect the quaternary pin safely.
+The central cells send two binary ECL bits through one pad as one four-level signal. QENC2 drives the line through QTERM at the transmitting pad, QDEC2 reads it at the receiving pad against the three references of QREF, and every level is referred to the shared VCC (the chip's IOVDD, 3.0 V to 3.6 V). This page gives the timing of the encoder and the decoder, the loop through a board channel, and what you need to connect the quaternary pin safely.
 
 The loop is specified at 2.5 Gbaud (5 Gb/s a pin) at the typical and the slow corner.
 
@@ -32,6 +32,99 @@ The delay of a transition runs from q crossing the reference that sets the outpu
      - 100 ps
 
 Eight decoders on one QREF that switch together from q = 0 to q = 3 and back move the references by at most 4.6 mV at tt and 4.4 mV at ss (bench ref_switch, same run), because every QDEC2 decouples VR05, VR15 and VR25 to VCC with about 0.7 pF each.
+
+Encoder
+-------
+
+QENC2 drives the line through QTERM onto the transmitting pad. The delay of a transition runs from the later of the changing bits crossing VR05 to the pad crossing the middle of its old and new levels. The bits move with 80 ps edges, half a step either side of VR05. The pad carries a lumped model of the kit's sg13g2_IOPadAnalog (benches/pad_lumped.spice), which stands in for the kit's netlist in this bench because sign-off takes every subcircuit that a deck instantiates as a cell. tests/test_pad_model.py compares the two pads in AC and DC, and tests/test_encdelay.py times the transition q 2 to 1 again with the kit's own pad netlist and ngspice's measurement (77.9 ps against 73.8 ps at tt).
+
+.. list-table:: QENC2 delay over the 12 level transitions (enc_tran, ``signoff run signoff/central.toml`` of 2026-12-20)
+   :header-rows: 1
+
+   * - Corner
+     - Worst delay
+     - Worst rising pad
+     - Worst falling pad
+     - Limit
+   * - tt (3.3 V, 25 °C)
+     - 73.8 ps (q 2 to 1, pad rising)
+     - 73.8 ps
+     - 71.6 ps
+     - 100 ps
+   * - ss (3.0 V, 125 °C)
+     - 88.9 ps (q 2 to 1, pad rising)
+     - 88.9 ps
+     - 77.7 ps
+     - 100 ps
+
+Rates
+-----
+
+Each rate comes from the ladder 0.5, 1, 1.6, 2, 2.5, 3.2, 4, 5, 6.4 and 8 Gbaud, run upward. The rate given is the highest that passes together with every rate below it. A rung passes when the recovered bits are bit-exact over a full PRBS7 period (x^7 + x^6 + 1, seed 0x7F, b1 and b0 from consecutive bit pairs, edges 20 % of a symbol) at the centre of the widest error-free sampling window, and that window is at least 0.5 of a symbol wide. The checker samples B1 and B0 against VR05 at 16 phases a symbol and finds the latency once, within 0 to 8 symbols.
+
+For a cell alone, enc_tran and dec_tran run the ladder after their delays. QENC2 drives QTERM and the kit's pad, and ideal slicers read the pad against the references. QDEC2 reads an ideal four-level source stepping around its references.
+
+.. list-table:: Highest rate of each cell alone (``signoff run signoff/central.toml`` of 2026-12-20)
+   :header-rows: 1
+
+   * - Corner
+     - QENC2 with QTERM
+     - QDEC2
+     - Limit
+   * - tt
+     - 6.4 Gbaud
+     - 8 Gbaud (the top rung)
+     - 2.5 Gbaud
+   * - ss
+     - 5 Gbaud
+     - 8 Gbaud (the top rung)
+     - 2.5 Gbaud
+
+Loop
+----
+
+The loop bench sends PRBS7 through QARRAY's extraction and a board channel: the kit's sg13g2_IOPadAnalog netlist at both pads, 1 nH with 0.1 Ohm of bond wire at each end, and a 50 Ohm, 200 ps trace built as 40 LC sections (benches/channel.spice, written by ``make channel``). The array's own QDEC2 reads its own QENC2, and B1 and B0 drive 10 fF each. A run fails when the two pads differ by more than 10 mV at time zero, because a wrong operating point of the channel closes the first symbols whatever the design.
+
+The kit's pad netlist puts the substrate terminal of its rppd resistors on the global net sub!, which it leaves open. The channel ties sub! to ground. If you simulate the kit's pads in your own deck, do the same: left open, the loop's operating point failed at ss.
+
+For the supply offset, two QARRAY copies form the link, and the transmitter's VCC moves 25 mV above and then below the receiver's. The receiving array's encoder is held at q = 0 and the transmitting array's decoder input at the level of q = 0.
+
+.. list-table:: Loop at 2.5 Gbaud, and its highest rate (loop, ``signoff run signoff/central.toml`` of 2026-12-20)
+   :header-rows: 1
+
+   * - Corner
+     - Errors
+     - Eye
+     - Eye, transmitter 25 mV up
+     - Eye, transmitter 25 mV down
+     - Errors with the offsets
+     - Highest rate
+   * - tt
+     - 0
+     - 0.75 UI
+     - 0.81 UI
+     - 0.69 UI
+     - 0
+     - 5 Gbaud
+   * - ss
+     - 0
+     - 0.56 UI
+     - 0.31 UI
+     - 0.50 UI
+     - 0
+     - 2.5 Gbaud
+
+The specification asks for no errors and an eye of at least 0.5 UI at 2.5 Gbaud, no errors with either offset, and a highest rate of at least 2.5 Gbaud. The offsets count errors only. With the transmitter's VCC 25 mV up at ss, the eye narrows to 0.31 UI without an error, because every level that QENC2 sends moves up with its own VCC while the receiver's references stay. Keep both ends of a link on one VCC.
+
+.. figure:: eye_tt.svg
+
+   The receiving pad at 2.5 Gbaud at tt, folded over two symbols, with the receiver's VR05, VR15 and VR25. Drawn by ``make eyes`` (quad/eye.py) from the loop's run at the target rate.
+
+.. figure:: eye_ss.svg
+
+   The same at ss.
+
+Each rung is one ngspice run of 135 symbols (8 before the first compared symbol, then a whole PRBS7 period) at five time steps a symbol. At tt the loop's eleven runs took 1793 s together (the target 162 s, the two offsets 252 s and 262 s, the rungs from 252 s at 0.5 Gbaud down to 68 s at 6.4 Gbaud), and at ss its eight runs took 1036 s, each on one core of a machine that ran the other benches beside it. An offset run, with two arrays, takes about 1.6 times as long as the target run.
 
 Headroom
 --------

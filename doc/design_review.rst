@@ -16,7 +16,7 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - serious
      - A parallel termination at the receiver sends the line's DC current through both pads. The pad net of sg13g2_IOPadAnalog crosses the ring only on about 5.8 um of Metal2, which carries about 11 mA.
      - QTERM is a series termination at the transmitting pad and the receiver is high impedance. Only the charging current of each edge passes a pad.
-     - the qterm bench (zout_ohm, QTERM at the transmitting pad, receiver unterminated); the DC pad current check comes with the loop bench (issue on QARRAY and the loop), listed in signoff/pending.
+     - the qterm bench (zout_ohm, QTERM at the transmitting pad, receiver unterminated). With the receiver unterminated, the DC current through both pads is QDEC2's input current, which tests/test_pad_limits.py measures at 0.86 mA at most (ff, Q held at VCC), against the pad's 11 mA.
    * - R2. No core-side path for the 3.3 V supply
      - serious
      - The kit's IOVDD pads feed only the pad ring. A separate VCC that comes up before IOVDD drives the follower's current into the pad's ESD diodes.
@@ -41,12 +41,12 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - serious
      - A narrow rail fed at the centre left the farthest cell well off QREF. A shared tail bias also made that cell's tails weak, which shrank its step and its margins.
      - Each cell regenerates its own bias against its own VEE from a reference current, and VCC runs on TopMetal2 over TopMetal1 for under 10 mV of drop. Both ends of a link must share one VCC, and the loop also runs with 25 mV between them.
-     - per-cell bias regenerated from QREF's sixteen reference currents IREF0 to IREF15 (each with its own line through every cell at the row's heights); the group bench and the supply-offset loop come later (listed in signoff/pending).
+     - per-cell bias regenerated from QREF's sixteen reference currents IREF0 to IREF15 (each with its own line through every cell at the row's heights); the loop's loop_supply_offset row (two QARRAY, the transmitter's VCC 25 mV above and below the receiver's); the group bench comes later (listed in signoff/pending).
    * - R7. ngspice transmission lines beside the pad netlist
      - serious
      - With ngspice's line elements the receiving pad started far from its level and rang for nanoseconds. The first symbols failed at every rate, whatever the design.
      - The board trace is a ladder of 40 LC sections, and the loop bench fails when the two pads differ by more than 10 mV at time zero.
-     - the loop bench's LC ladder (listed in signoff/pending).
+     - the loop bench on QARRAY's extraction with the kit's sg13g2_IOPadAnalog netlist at both pads (benches/channel.spice, written by quad/channel.py); the check of the pads at time zero and the ladder's values are tested in tests/test_channel.py. The kit's pad netlist leaves the substrate of its rppd resistors on the global net sub!, and left floating there it stopped the loop's operating point at ss. The channel ties sub! to ground.
    * - R8. Shared rails missing each other in the array
      - serious
      - A cell standing on the 30 um QTERM and a cell starting at the pad edge put rails of equal local height 30 um apart, so LVS of QARRAY would find them open.
@@ -56,7 +56,7 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - minor
      - With every rung up to 4 Gbaud passing and 5 Gbaud failing, the old wording reported 5 Gbaud.
      - The reported rate is the highest that passes together with every rate below it, and a test has a failing top rung.
-     - the rate search and its tests (listed in signoff/pending).
+     - quad/rates.py, used by the loop, enc_tran and dec_tran, and tests/test_rates.py, with ladders whose top rung and whose middle rung fail.
    * - R10. Current sources at unequal density
      - minor
      - A 2 I source drawn as one emitter with half the emitter resistance gave well under 2 I, which shrank the step from q = 1 to q = 2.
@@ -76,7 +76,7 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - minor
      - The loop named QARRAY, but its deck held four separate cell extractions, so the wiring between the cells was never simulated.
      - The loop is simulated on QARRAY's own extraction.
-     - the loop bench on QARRAY's extraction (listed in signoff/pending).
+     - the loop bench, which sign-off runs on QARRAY's extraction (rows loop_errors, loop_eye, loop_supply_offset and loop_rate), and the fault qenc2_bits_swapped_loop, which swaps b1 and b0 in QENC2 and must fail loop_errors.
    * - R14. Electromigration in the termination
      - minor
      - The receiver's VEE-side termination resistor and its contacts carried more than rppd's 1.2 mA/um and 0.3 mA a contact.

@@ -1,0 +1,102 @@
+"""Decks of the loop and of the cells' own rate ladders"""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+import spice
+from quad import cellrate, channel, loop, prbs
+
+
+def test_loop_on_itself_at_equal_supplies():
+    text = loop.deck("header.spice", "QARRAY.spice", 2.5)
+    print(text.splitlines()[0])
+    assert text.count(" QARRAY\n") == 1
+    assert "sg13g2_io.spi" in text and "channel.spice" in text
+    assert "XCHANNEL PADOUT PADIN VCC VCC VDD channel" in text
+    assert "gmin" not in text
+    assert "tran 0.002n" in text and " 0.08n\n" in text
+
+
+@pytest.mark.parametrize("offset", [25.0, -25.0])
+def test_offset_takes_two_arrays(offset):
+    text = loop.deck("header.spice", "QARRAY.spice", 2.5, offset)
+    assert text.count(" QARRAY\n") == 2
+    assert f"VCCTX VCCTX VCC PWL(0 0 1n {offset * 1e-3:g})" in text
+    assert "XCHANNEL PADOUT PADIN VCCTX VCC VDD channel" in text
+    assert "VIDLE TX_PADIN TX_VR05 0.1" in text
+    assert "v(RX_B1OUT) v(RX_B0OUT) v(RX_VR05)" in text
+
+
+def test_wrong_kit_root_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(loop.LoopError, match="no kit pad netlist"):
+        loop.deck("header.spice", "QARRAY.spice", 2.5)
+
+
+def test_loop_outside_signoff_fails():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "quad.loop"], capture_output=True, text=True, cwd=spice.ROOT,
+                          env=environment)
+    print(done.stderr)
+    assert done.returncode == 1
+    assert "must be set by sign-off" in done.stderr
+
+
+@pytest.mark.parametrize("apart_mv, passes", [(9.9, True), (10.1, False)])
+def test_pads_apart_at_time_zero_fail_the_run(tmp_path, apart_mv, passes):
+    rows = [f"{t:.3e} 1.86 {t:.3e} {1.86 + apart_mv * 1e-3:.6f}" for t in (0.0, 1e-12, 2e-12)]
+    (tmp_path / "pads.txt").write_text("\n".join(rows) + "\n")
+    if passes:
+        with pytest.raises(Exception) as error:
+            loop.judge(tmp_path, 2.5)
+        assert "wave.txt" in str(error.value)
+    else:
+        with pytest.raises(channel.ChannelError, match="time zero"):
+            loop.judge(tmp_path, 2.5)
+
+
+def test_header_takes_the_run_up_to_its_cells(tmp_path):
+    (tmp_path / "run.sp").write_text("* run at tt\n.temp 25\n.include cells.spice\nVCC VCC 0 3.3\n.end\n")
+    head = cellrate.header(tmp_path)
+    assert head[:2] == ["* run at tt", ".temp 25"]
+    assert head[2] == f".include {(tmp_path / 'cells.spice').resolve()}"
+    assert len(head) == 3
+
+
+def test_header_without_cells_or_run_fails(tmp_path):
+    with pytest.raises(loop.LoopError, match="no run.sp"):
+        cellrate.header(tmp_path)
+    (tmp_path / "run.sp").write_text("* run at tt\n.temp 25\n.end\n")
+    with pytest.raises(loop.LoopError, match="does not include cells.spice"):
+        cellrate.header(tmp_path)
+
+
+def test_decoder_input_steps_between_the_levels():
+    symbols = [(0, 0), (1, 1), (1, 1), (0, 1)]
+    lines, columns = cellrate.decoder_body(symbols, 2.0)
+    pattern = next(line for line in lines if line.startswith("VPAT"))
+    points = pattern.split("PWL(")[1].rstrip(")").split()
+    pairs = list(zip(points[::2], points[1::2]))
+    print(pairs)
+    assert pairs[0] == ("0", "0.1000")
+    assert ("2.500000e-09", "0.1000") in pairs and ("2.600000e-09", "-0.5000") in pairs
+    assert ("3.500000e-09", "-0.5000") in pairs and ("3.600000e-09", "-0.1000") in pairs
+    assert columns == ["v(b1)", "v(b0)", "v(vr05)"]
+
+
+def test_encoder_is_read_at_its_pad():
+    lines, columns = cellrate.encoder_body(prbs.symbols(12), 2.5)
+    assert "XTERM LINE PAD VCC 0 QTERM" in lines
+    assert any("sg13g2_IOPadAnalog" in line for line in lines)
+    assert columns == ["v(b1i)", "v(b0i)", "v(vr05)"]
+
+
+def test_cellrate_on_a_folder_without_a_run_fails(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "quad.cellrate", "dec", str(tmp_path)], capture_output=True,
+                          text=True, cwd=spice.ROOT)
+    print(done.stderr)
+    assert done.returncode == 1
+    assert "cellrate: error" in done.stderr and "rate_max_gbaud" not in done.stdout
