@@ -1,6 +1,6 @@
 # junctionquad central cells
 
-CELLS := QREF QTERM QENC2 QDEC2 QARRAY
+CELLS := QREF QTERM QENC2 QDEC2 QARRAY QTAP
 PYTHON ?= python3
 SIGNOFF ?= signoff
 KIT := $(PDK_ROOT)/ihp-sg13g2
@@ -14,7 +14,7 @@ LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LAYOUT_LIB := quad/layout.py quad/kitlef.py quad/autolayout.py quad/router.py
 
-.PHONY: all netlists layouts lefs extracted tables check test signoff pending update-lef stacks channel eyes clean
+.PHONY: all netlists layouts lefs extracted tables check test signoff pending update-lef stacks celltables transfer channel group eyes current-density clean
 .SECONDEXPANSION:
 
 all: netlists layouts lefs extracted tables
@@ -48,7 +48,10 @@ build/netlist/QARRAY.spice: cells/QREF/QREF.sym cells/QTERM/QTERM.sym cells/QENC
 
 build/lef/%.lef: build/gds/%.gds quad/lefwriter.py
 	@mkdir -p $(@D)
-	$(PYTHON) -m quad.lefwriter $< $* $@
+	$(PYTHON) -m quad.lefwriter $< $* $@ $(LEF_OPTIONS)
+
+# QTAP stands in the pad ring, so its abstract is a spacer on the kit's pad site
+build/lef/QTAP.lef: LEF_OPTIONS := --pad-site sg13g2_ioSite
 
 $(EXTRACTED) &: $(NETLISTS) $(LAYOUTS) signoff/central.toml
 	$(SIGNOFF) extract signoff/central.toml $(CELLS)
@@ -68,9 +71,24 @@ stacks:
 		--netlist benches/iref_load.spice $(HEADROOM_RUN) > build/stacks.rst
 	mv build/stacks.rst doc/stacks.rst
 
+# Cell tables of the datasheet from the last whole sign-off run
+celltables:
+	@test -d build/signoff/central/spec || { echo "no sign-off run in build/signoff/central: run make signoff first"; exit 1; }
+	$(PYTHON) -m quad.celltable build/signoff/central/spec --output build/cells.rst
+	mv build/cells.rst doc/cells.rst
+
+# DC transfer of QDEC2 from the last whole sign-off run
+transfer:
+	@test -f build/signoff/central/spec/dec_dc/tt/sweep.txt || { echo "no dec_dc run in build/signoff/central: run make signoff first"; exit 1; }
+	$(PYTHON) -m quad.transfer build/signoff/central/spec/dec_dc/tt/sweep.txt --title "QDEC2 DC transfer, tt" --output doc/dec_transfer_tt.svg
+
 # Board channel of the loop, generated
 channel:
 	$(PYTHON) -m quad.channel
+
+# Group bench with the rail resistance of the built layouts, generated
+group: $(LAYOUTS)
+	$(PYTHON) -m quad.group
 
 # Eye diagrams of the loop at 2.5 Gbaud from the last whole sign-off run, for the datasheet
 LOOP_RUN := build/signoff/central/spec/loop
@@ -91,8 +109,30 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-check: test
-	$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+# Current density at tt; exit 1 is a measured miss, which must stand in signoff/pending, and 2 a check that can't run
+DENSITY_REPORT := build/current_density.txt
+current-density: $(LAYOUTS) $(EXTRACTED)
+	$(PYTHON) -m quad.current_density > $(DENSITY_REPORT) 2>&1; status=$$?; cat $(DENSITY_REPORT); exit $$status
+
+# pytest and the current-density check run beside sign-off, so that no core waits on another
+TEST_LOG := build/pytest.log
+check: $(NETLISTS) $(LAYOUTS) $(LEFS) $(EXTRACTED)
+	@rm -f $(TEST_LOG).status $(DENSITY_REPORT).status; \
+	{ $(PYTHON) -m pytest tests -q > $(TEST_LOG) 2>&1; echo $$? > $(TEST_LOG).status; } & \
+	{ $(PYTHON) -m quad.current_density > $(DENSITY_REPORT) 2>&1; echo $$? > $(DENSITY_REPORT).status; } & \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait; tests=$$(cat $(TEST_LOG).status 2>/dev/null || echo 2); \
+	density=$$(cat $(DENSITY_REPORT).status 2>/dev/null || echo 2); \
+	echo "pytest:"; cat $(TEST_LOG); \
+	grep -v '^density:' $(DENSITY_REPORT); echo "current density: full list in $(DENSITY_REPORT)"; \
+	$(MAKE) --no-print-directory pending; \
+	if [ $$tests -ne 0 ]; then echo "pytest failed with exit status $$tests"; status=1; fi; \
+	if [ $$density -eq 1 ] && grep -q '^junctionquad:check:current_density ' signoff/pending; then \
+		echo "current density: over its limits, a miss listed in signoff/pending"; \
+	elif [ $$density -ne 0 ]; then \
+		echo "current density: the check failed with exit status $$density"; status=1; \
+	fi; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -5,6 +5,13 @@ The central cells send two binary ECL bits through one pad as one four-level sig
 
 The loop is specified at 2.5 Gbaud (5 Gb/s a pin) at the typical and the slow corner.
 
+Cells
+-----
+
+The tables give each cell's levels, current, delay and highest rate at the typical and the slow corner, from the benches of the sign-off run in CI of commit ad0d4ae on 2026-12-20 (``bash .ci/run`` on a clean clone), written by ``make celltables``. The encoder's levels are measured at the pad, each with its own encoder, into an open line. The decoder reads the references of QREF, and its switching offset is the largest distance from a reference to the point where an output crosses 10 % or 90 % of its swing.
+
+.. include:: cells.rst
+
 Decoder
 -------
 
@@ -30,6 +37,10 @@ The delay of a transition runs from q crossing the reference that sets the outpu
      - 78.9 ps
      - 87.9 ps
      - 100 ps
+
+.. figure:: dec_transfer_tt.svg
+
+   QDEC2's outputs over a DC sweep of its input at tt, with the three references, drawn by ``make transfer`` (quad/transfer.py) from the dec_dc bench of the same run.
 
 Eight decoders on one QREF that switch together from q = 0 to q = 3 and back move the references by at most 4.6 mV at tt and 4.4 mV at ss (bench ref_switch, same run), because every QDEC2 decouples VR05, VR15 and VR25 to VCC with about 0.7 pF each.
 
@@ -87,6 +98,8 @@ The loop bench sends PRBS7 through QARRAY's extraction and a board channel: the 
 
 The kit's pad netlist puts the substrate terminal of its rppd resistors on the global net sub!, which it leaves open. The channel ties sub! to ground. If you simulate the kit's pads in your own deck, do the same: left open, the loop's operating point failed at ss.
 
+The target run and the supply-offset runs use the kit's pad netlist. The other rungs of the ladder use the lumped pad, which takes about a fifth less time. In a trial run of every rung with both pads, the two agreed on every pass and fail at tt and ss, and their eyes differed by one sixteenth of a symbol at two rungs (tt 3.2 Gbaud, 0.75 UI lumped against 0.69 UI kit, and tt 4 Gbaud, 0.63 UI against 0.69 UI).
+
 For the supply offset, two QARRAY copies form the link, and the transmitter's VCC moves 25 mV above and then below the receiver's. The receiving array's encoder is held at q = 0 and the transmitting array's decoder input at the level of q = 0.
 
 .. list-table:: Loop at 2.5 Gbaud, and its highest rate (loop, ``signoff run signoff/central.toml`` of 2026-12-20)
@@ -124,7 +137,30 @@ The specification asks for no errors and an eye of at least 0.5 UI at 2.5 Gbaud,
 
    The same at ss.
 
-Each rung is one ngspice run of 135 symbols (8 before the first compared symbol, then a whole PRBS7 period) at five time steps a symbol. At tt the loop's eleven runs took 1793 s together (the target 162 s, the two offsets 252 s and 262 s, the rungs from 252 s at 0.5 Gbaud down to 68 s at 6.4 Gbaud), and at ss its eight runs took 1036 s, each on one core of a machine that ran the other benches beside it. An offset run, with two arrays, takes about 1.6 times as long as the target run.
+Each rung is one ngspice run of 135 symbols (8 before the first compared symbol, then a whole PRBS7 period) at five time steps a symbol. In the whole sign-off run of 2026-12-20, the target run with the kit's pads took 162 s at tt and 117 s at ss, and an offset run, with two arrays, about 255 s at tt and 167 s at ss. In the trial run of the ladder on the lumped pad, a rung took from 193 s at 0.5 Gbaud down to 55 s at 6.4 Gbaud at tt. Each run had one core of a machine that ran other simulations beside it.
+
+Group of eight links
+--------------------
+
+Eight links share one QREF in a row of 17 columns: QREF at the end where VCC comes in from QTAP, then each link's QENC2 on QTERM and its QDEC2. The bench group (benches/group.sp, written by ``make group`` from the built layouts) gives each 80 um column the resistance of its labelled rails: VCC on TopMetal2 over TopMetal1 (40 um in all, 17.2 mOhm a column) and VEE on TopMetal1 (26 um, 64.6 mOhm a column), with the kit's tech LEF sheet resistance. VEE comes from the core grid at both ends of the row. Each encoder drives its pad, each link's decoder reads that pad, and all eight encoders step through q = 0 to 3 together. The margin is the distance from each level to the reference on either side of it, negative when a level crosses one.
+
+.. list-table:: Group of eight links on the row's rails (group, ``signoff sim signoff/central.toml group`` of 2026-12-20)
+   :header-rows: 1
+
+   * - Corner
+     - Least margin
+     - VCC drop to the far end, q = 0
+     - Limit
+   * - tt
+     - 80.7 mV (link 7, q = 1)
+     - 19.7 mV
+     - 70 mV
+   * - ss
+     - 75.9 mV (link 7, q = 0)
+     - 16.3 mV
+     - 70 mV
+
+The margin falls by about 2 mV for each link away from the feed, because each encoder's levels follow its own VCC while QREF's references follow the feed. The drop is twice the 10 mV that the row's rails were sized for, so with one QTAP a group of eight keeps its margin only because the cells' own margin is larger than the specification asks. A hand calculation gives about a quarter of the drop with a QTAP at each end of the row (second review, case 5 in the design review).
 
 Headroom
 --------
@@ -132,6 +168,93 @@ Headroom
 Every npn13G2 that conducts 10 uA or more stays under 1.5 V Vce and above -0.3 V Vcb (0.3 V forward) at five corners: tt, ss, ff, hot (3.6 V, 125 °C, bcs) and cold (3.0 V, -40 °C, wcs). Hot gives the largest Vce, because VBE is lowest there, and cold the least headroom. The paper asks for more, a collector never below its base, and the last column shows where the cells give that up. The table comes from the headroom bench of the sign-off run of 2026-12-20 (QREF, QENC2 in its four input states into QTERM, QDEC2 at its four levels, with and without the reference lines loaded), and is written by ``make stacks``.
 
 .. include:: stacks.rst
+
+Supply from the pad ring
+------------------------
+
+VCC is the chip's IOVDD. The kit's supply pads bring IOVDD only into the pad ring, so QTAP carries it to the core. Place QTAP in the ring in place of a filler, next to the group it feeds. It continues every ring rail of the kit's sg13g2_io fillers (Metal3 to TopMetal2, and the well and substrate ties) and takes IOVDD on a 13 um TopMetal2 strap from the ring's IOVDD rails to the core edge, where the IOVDD pin is. The strap cuts the ring's IOVSS rail on TopMetal2 only, which the kit's IOVDD pad does too, and IOVSS continues on Metal3 to TopMetal1.
+
+.. list-table:: QTAP
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Where
+   * - IOVDD
+     - TopMetal2, Metal3 to TopMetal1 and the n-well ties
+     - the ring's IOVDD rails, and the strap to the core edge (x 4.5 um to 17.5 um, up to y = 180 um)
+   * - IOVSS, VDD, VSS
+     - Metal3 to TopMetal2 as the ring carries them
+     - the ring's rails
+
+The cell is 22 um by 180 um, the pad height, and its LEF is a pad spacer on the kit's sg13g2_ioSite. The strap carries the group's 136 mA at 10.5 mA/um, under the 16 mA/um that the kit's tech LEF gives TopMetal2. A ring segment of sg13g2_IOPadAnalog, QTAP and sg13g2_IOPadIOVdd is clean in the kit's DRC deck, main and maximal rules (tests/test_qtap_ring.py). Density rules apply to the whole chip and are not run on a segment.
+
+Current density
+---------------
+
+Sign-off does not check current density, so ``make current-density`` (quad/current_density.py, also run by ``make check``) does. It simulates the operating point at tt of QREF with four links, one in each state q = 0 to 3, reads the current at every device terminal of the extracted cells, pairs each layout device with its netlist device, and solves the resistor network of every net on its drawn metal. Each wire, contact group and via group that carries more than 1 mA is held to the process limits below. Devices that only their position tells apart take the largest current of their group.
+
+.. list-table:: Limits
+   :header-rows: 1
+
+   * - Element
+     - Limit
+   * - Metal1
+     - 1 mA/um
+   * - Metal2 to Metal5
+     - 2 mA/um
+   * - TopMetal1, TopMetal2
+     - 15 mA/um, 16 mA/um
+   * - Cont, Via1 to Via4
+     - 0.3 mA, 0.4 mA a cut
+   * - TopVia1, TopVia2
+     - 1.4 mA, 10 mA a cut (kit's tech LEF)
+   * - rppd
+     - 1.2 mA/um
+
+.. list-table:: Worst element of each cell at tt (current/limit)
+   :header-rows: 1
+
+   * - Cell
+     - Worst ratio
+     - Where
+   * - QTERM
+     - 0.03
+     - the rails, with QDEC2's supply passed along them
+   * - QENC2
+     - 6.2
+     - the VEE via stack of a current source (2.5 mA through single cuts); the load resistors' heads; the follower's pull-down head 6 % to 12 % over on its Via1 and OUT Metal2 arm
+   * - QDEC2
+     - 11.9
+     - the VEE via stack of the comparator tails (4.8 mA through single cuts) and the 0.3 um VCC and VEE routes
+
+QENC2 and QDEC2 do not meet the limits yet. Their routes were drawn at the router's 0.3 um with single cuts, and the nets that carry milliamps need wide wires and via arrays. This miss is listed in signoff/pending. The rppd bodies pass, RPD at 0.74 and RFC at 0.70, and so does QTERM's resistor.
+
+Against the kit's pads
+----------------------
+
+The table compares one direction of a two-bit link on the central cells with the same two bits on the kit's digital pads (two sg13g2_IOPadOut16mA at the transmitter and two sg13g2_IOPadIn at the receiver). Areas are LEF sizes. QREF is counted as an eighth at each end, since one serves a group of eight links.
+
+ngspice 45 stops a transient through the kit's digital pads in their ESD diodes, so their rate and energy are estimates from the kit's Liberty (sg13g2_io, typ and slow) at an input slew of 0.1 ns into 3 pF, the table point nearest to the 4 pF of the board trace. Into 3 pF the output pad takes 0.94 ns to rise at tt (1.43 ns at ss), so a bit can't be much shorter than 1 ns. Each rising and falling edge pair takes 6.1 pJ and 12.1 pJ inside the pad and 32.7 pJ to charge and discharge 3 pF at 3.3 V, which gives 12.7 pJ a bit for random data, where a quarter of the bits carry such a pair. The link's energy is its supply current at tt (QENC2 10.9 mA, QDEC2 5.64 mA and an eighth of QREF's 3.79 mA) at 3.3 V, which flows whatever the data.
+
+.. list-table:: Two bits in one direction at tt
+   :header-rows: 1
+
+   * - 
+     - Central cells
+     - Kit's digital pads
+   * - Pads
+     - 2 (one at each end)
+     - 4
+   * - Area of pads and cells
+     - 49,200 um² (two pads, QENC2, QTERM, QDEC2 and a quarter of QREF)
+     - 57,600 um²
+   * - Rate of a pin
+     - 5 Gb/s at the specified 2.5 Gbaud; the loop passes up to 5 Gbaud at tt and 2.5 Gbaud at ss
+     - about 1 Gb/s (estimate from Liberty)
+   * - Energy a bit
+     - 11.2 pJ at 5 Gb/s, 5.6 pJ at 10 Gb/s
+     - about 12.7 pJ with random data (estimate from Liberty)
 
 Pad limits
 ----------

@@ -21,7 +21,7 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - serious
      - The kit's IOVDD pads feed only the pad ring. A separate VCC that comes up before IOVDD drives the follower's current into the pad's ESD diodes.
      - VCC is IOVDD itself. The new cell QTAP carries it on TopMetal2 from the ring to the core edge, where that layer is free.
-     - QTAP cell, with its issue (group margin, QTAP, current density); listed in signoff/pending.
+     - QTAP, 22 um by 180 um, with drc, lvs and lef passing in sign-off, and tests/test_qtap_ring.py, which runs the kit's DRC deck (main and maximal rules) on a ring segment of sg13g2_IOPadAnalog, QTAP and sg13g2_IOPadIOVdd with no violation, and finds the violations of the same segment with a 0.5 um gap.
    * - R3. Follower current density
      - serious
      - Followers ran at several times the planned density. Binary 0 sat too close to VR05, and QREF's replicas and QENC2 both went over their current budgets.
@@ -41,7 +41,7 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - serious
      - A narrow rail fed at the centre left the farthest cell well off QREF. A shared tail bias also made that cell's tails weak, which shrank its step and its margins.
      - Each cell regenerates its own bias against its own VEE from a reference current, and VCC runs on TopMetal2 over TopMetal1 for under 10 mV of drop. Both ends of a link must share one VCC, and the loop also runs with 25 mV between them.
-     - per-cell bias regenerated from QREF's sixteen reference currents IREF0 to IREF15 (each with its own line through every cell at the row's heights); the loop's loop_supply_offset row (two QARRAY, the transmitter's VCC 25 mV above and below the receiver's); the group bench comes later (listed in signoff/pending).
+     - per-cell bias regenerated from QREF's sixteen reference currents IREF0 to IREF15 (each with its own line through every cell at the row's heights); the loop's loop_supply_offset row (two QARRAY, the transmitter's VCC 25 mV above and below the receiver's); the group bench (group_margin, eight QENC2 and eight QDEC2 on one QREF with the rail resistance of the built layouts, least margin 80.7 mV at tt and 75.9 mV at ss against 70 mV).
    * - R7. ngspice transmission lines beside the pad netlist
      - serious
      - With ngspice's line elements the receiving pad started far from its level and rang for nanoseconds. The first symbols failed at every rate, whatever the design.
@@ -81,7 +81,7 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - minor
      - The receiver's VEE-side termination resistor and its contacts carried more than rppd's 1.2 mA/um and 0.3 mA a contact.
      - The parallel termination is gone (R1). Sign-off does not check current density, so the project's own check covers the follower, its pull-down, QTERM and the rails.
-     - the project's current-density check (listed in signoff/pending); QTERM's resistor is drawn 16 um wide for the edge current.
+     - quad/current_density.py, run by make check, with its tests in tests/test_current_density.py (a hand calculation of a straight wire among them). QTERM passes at 0.03 of its limits. QENC2 (6.2) and QDEC2 (11.9) fail on the router's narrow supply routes and single-cut via stacks, a miss listed in signoff/pending.
    * - R15. Device window at the extremes the kit's corners miss
      - serious
      - At 3.6 V and 125 °C the bias servo's helper QVH reached Vce 1.72 V and QREF's QSA went 0.56 V into saturation; at 3.0 V and -40 °C QDEC2's VR25 tail source saturated at Vcb -0.75 V and QREF's VR25 stage-1 source at -0.51 V. QENC2's input buffers and their sources, its weighted-switch sources and QREF's buffer tails also crossed a limit at one of the two corners. tt, ss and ff all passed.
@@ -128,8 +128,8 @@ These cases were found by reading the fixed plan and the specification against e
      - still open, listed
      - QTERM's resistance is fixed by the 50 Ohm match at about 41 Ohm, so the limit belongs in QENC2's follower. QENC2 has a limit transistor (QLIM) that pulls the summing node down once the follower current drops FC a VBE under its base. tests/test_short_circuit.py shorts the pad to VEE at ff with the extracted QENC2: 43.2 mA flows into the short, 3.09 mA an emitter against 3 mA, because QLIM saturates and the collector resistor cannot grow without breaking the follower's Vcb. The test stays in as an expected failure.
    * - 5\. A single QTAP cannot feed a full group within the 10 mV VCC drop.
-     - not built yet
-     - The row carries VCC on TopMetal2 over TopMetal1 in two bands (17 to 29 um and 71 to 99 um from the pad edge, 40 um in all) and VEE in two TopMetal1 bands. With the sheet resistance of the kit's tech LEF (0.0145 Ohm for TopMetal2, 0.021 Ohm for TopMetal1), a hand calculation gives about 22 mV over a full group of 1360 um and 150 mA fed from one end, and about 5.5 mV with a QTAP at each end. QTAP and the group bench are listed in signoff/pending.
+     - holds, listed
+     - The row carries VCC on TopMetal2 over TopMetal1 in two bands (17 to 29 um and 71 to 99 um from the pad edge, 40 um in all) and VEE in two TopMetal1 bands. With the sheet resistance of the kit's tech LEF (0.0145 Ohm for TopMetal2, 0.021 Ohm for TopMetal1), a hand calculation gives about 22 mV over a full group of 1360 um and 150 mA fed from one end, and about 5.5 mV with a QTAP at each end. The group bench, with the rail resistance read from the built layouts and the cells' own currents (about 136 mA), measures 19.7 mV at tt and 16.3 mV at ss from one end. Its margin still passes (80.7 mV at tt, 75.9 mV at ss, against 70 mV), so the case stays listed in signoff/pending as a miss of the plan's 10 mV rather than of a limit.
 
 Row heights
 -----------

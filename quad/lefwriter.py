@@ -20,8 +20,8 @@ PIN = 2
 TEXT = 25
 BOUNDARY = (189, 0)
 OBS_TILE_UM = 4.0
-POWER_NAMES = {"VCC", "VDD"}
-GROUND_NAMES = {"VEE", "VSS"}
+POWER_NAMES = {"VCC", "VDD", "IOVDD"}
+GROUND_NAMES = {"VEE", "VSS", "IOVSS"}
 GDS_HEADER = bytes([0x00, 0x06, 0x00, 0x02])
 
 
@@ -182,20 +182,24 @@ def layer_order(layer_name):
     return [name for name, _ in METALS].index(layer_name)
 
 
-def lef_text(layout, cell, box, pins, pin_order, obstructions):
+def lef_text(layout, cell, box, pins, pin_order, obstructions, pad_site=None):
     dbu = layout.dbu
     name = cell.name
+
+    # A cell of the pad ring stands on the kit's pad site, which turns with the ring's sides
+    header = ["  CLASS BLOCK ;"] if not pad_site else ["  CLASS PAD SPACER ;"]
+    symmetry = ["  SYMMETRY X Y ;"] if not pad_site else ["  SYMMETRY X Y R90 ;", f"  SITE {pad_site} ;"]
     lines = [
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',
         "",
         f"MACRO {name}",
-        "  CLASS BLOCK ;",
+        *header,
         "  ORIGIN 0.000 0.000 ;",
         f"  FOREIGN {name} 0.000 0.000 ;",
         f"  SIZE {microns(box.width(), dbu)} BY {microns(box.height(), dbu)} ;",
-        "  SYMMETRY X Y ;",
+        *symmetry,
     ]
 
     # write the pins
@@ -223,7 +227,7 @@ def lef_text(layout, cell, box, pins, pin_order, obstructions):
     return "\n".join(lines)
 
 
-def write_abstract(gds_path, cell_name, out_path, ports=None, tile=None):
+def write_abstract(gds_path, cell_name, out_path, ports=None, tile=None, pad_site=None):
     tile = OBS_TILE_UM if tile is None else tile
     print(f"lefwriter: reading {gds_path}")
     layout, cell = load_cell(gds_path, cell_name)
@@ -237,7 +241,7 @@ def write_abstract(gds_path, cell_name, out_path, ports=None, tile=None):
           f"{microns(box.height(), layout.dbu)} um with pins {' '.join(pin_order)}")
     print(f"lefwriter: obstructions on {' '.join(sorted(obstructions, key=layer_order)) or 'no layer'}")
 
-    text = lef_text(layout, cell, box, pins, pin_order, obstructions)
+    text = lef_text(layout, cell, box, pins, pin_order, obstructions, pad_site)
     Path(out_path).write_text(text, encoding="utf-8", newline="\n")
     print(f"lefwriter: wrote {out_path}")
 
@@ -252,10 +256,11 @@ def main(argv=None):
     parser.add_argument("--ports", help='pin order, for example "B1 B0 VCC VEE"')
     parser.add_argument("--tile", type=float, default=OBS_TILE_UM,
                         help="um square to which obstructions widen (0 keeps the drawn metal)")
+    parser.add_argument("--pad-site", help="write a pad-ring spacer on this site, for example sg13g2_ioSite")
     args = parser.parse_args(argv)
 
     try:
-        write_abstract(args.gds, args.cell, args.out, args.ports, args.tile)
+        write_abstract(args.gds, args.cell, args.out, args.ports, args.tile, args.pad_site)
     except LefError as error:
         print(f"lefwriter: error: {error}", file=sys.stderr)
         return 1

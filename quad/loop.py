@@ -19,7 +19,7 @@ START_NS = 2.0
 HALF_SWING_V = 0.1
 # Five time steps a symbol gave the eyes of ten at tt 4 Gbaud and at ss 2.5 and 3.2 Gbaud in trial runs
 STEPS_A_SYMBOL = 5
-TWO_ARRAY_GMIN = 1e-13
+SMALL_GMIN = 1e-13
 VDD_CORE = 1.2
 LINES = 16
 ARRAY_PORTS = "VCC VEE B1IN B0IN PADOUT PADIN B1OUT B0OUT VR05 VR15 VR25".split() + [f"IREF{k}" for k in range(LINES)]
@@ -57,14 +57,17 @@ def stimulus(name, reference, symbols, rate_gbaud, b1, b0):
     return lines
 
 
-def deck(header, netlist, rate_gbaud, offset_mv=0.0):
-    """The loop at one rate: one array looping back on itself, or two when the supplies differ."""
+def deck(header, netlist, rate_gbaud, offset_mv=0.0, lumped=False):
+    """The loop at one rate: one array looping back on itself, or two when the supplies differ.
+
+    With lumped, the channel carries the lumped pad model in place of the kit's pad netlist."""
     symbols = prbs.symbols(SYMBOLS)
     symbol_ns = 1.0 / rate_gbaud
     stop_ns = START_NS + (SYMBOLS + loopcheck.MAX_LATENCY + 1) * symbol_ns
     lines = [f"* loop at {rate_gbaud:g} Gbaud, transmitter {offset_mv:+g} mV",
              f".include {header}", f".include {netlist}", f".include {kit_io_netlist()}",
-             ".include $ROOT/benches/channel.spice", ".include $ROOT/benches/iref_load.spice",
+             ".include $ROOT/benches/pad_lumped.spice", ".include $ROOT/benches/channel.spice",
+             ".include $ROOT/benches/iref_load.spice",
              "VCC VCC 0 {vdd}", f"VDD VDD 0 {VDD_CORE:g}"]
     if offset_mv:
         # Bring the offset in over the first nanosecond, so both offsets start from the operating point
@@ -84,13 +87,14 @@ def deck(header, netlist, rate_gbaud, offset_mv=0.0):
         single, own = array("LOOP", "VCC", {"PADOUT": "PADOUT", "PADIN": "PADIN"})
         lines += single
         lines += stimulus("LOOP", own["VR05"], symbols, rate_gbaud, own["B1IN"], own["B0IN"])
-        lines.append("XCHANNEL PADOUT PADIN VCC VCC VDD channel")
+        lines.append(f"XCHANNEL PADOUT PADIN VCC VCC VDD {'channel_lumped' if lumped else 'channel'}")
         observe = own
     lines += [f"CB1 {observe['B1OUT']} 0 10f", f"CB0 {observe['B0OUT']} 0 10f", ".control", "option klu"]
-    if offset_mv:
-        # KLU's gmin stepping ends in NaN on two arrays behind the kit's pads at tt, and the sparse
-        # solver takes over 8 minutes for the operating point; a smaller gmin converges at tt and ss
-        lines.append(f"option gmin={TWO_ARRAY_GMIN:g}")
+    if offset_mv or lumped:
+        # KLU's gmin stepping ends in NaN at tt on two arrays behind the kit's pads and on one array
+        # behind the lumped pads, and the sparse solver takes over 8 minutes for the operating point;
+        # a smaller gmin converges at tt and ss
+        lines.append(f"option gmin={SMALL_GMIN:g}")
     lines += ["set num_threads=1",
               f"tran {symbol_ns / 200:.4g}n {stop_ns:.4g}n 0 {symbol_ns / STEPS_A_SYMBOL:.4g}n",
               f"wrdata wave.txt v({observe['B1OUT']}) v({observe['B0OUT']}) v({observe['VR05']})",
@@ -125,8 +129,8 @@ def judge(folder, rate_gbaud):
     return result
 
 
-def run(folder, header, netlist, rate_gbaud, offset_mv=0.0):
-    simulate(folder, deck(header, netlist, rate_gbaud, offset_mv))
+def run(folder, header, netlist, rate_gbaud, offset_mv=0.0, lumped=False):
+    simulate(folder, deck(header, netlist, rate_gbaud, offset_mv, lumped))
     return judge(folder, rate_gbaud)
 
 
@@ -157,12 +161,12 @@ def main(argv=None):
             offset_errors += run(folder / name, header, netlist, TARGET_GBAUD, offset).errors
         print(f"errors_supply_offset = {offset_errors}")
 
-        # Climb the ladder; the target run stands for its own rung
+        # Climb the ladder on the lumped pads; the target run stands for its own rung
         def passes(rate):
             if rate == TARGET_GBAUD:
                 print(f"loop: {rate:g} Gbaud is the target run")
                 return target.passed
-            return run(folder / f"rate_{rate:g}".replace(".", "p"), header, netlist, rate).passed
+            return run(folder / f"rate_{rate:g}".replace(".", "p"), header, netlist, rate, lumped=True).passed
 
         highest, runs = rates.search(passes)
     except (LoopError, channel.ChannelError, WaveError, loopcheck.LoopError, rates.RateError) as error:

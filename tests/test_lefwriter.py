@@ -129,6 +129,14 @@ def test_size_from_boundary(tmp_path):
     assert "SITE" not in text
 
 
+def test_pad_ring_spacer_on_the_kit_site(tmp_path):
+    text = write_lef(tmp_path, "--pad-site", "sg13g2_ioSite")
+    assert "  CLASS PAD SPACER ;" in text
+    assert "  SYMMETRY X Y R90 ;" in text
+    assert "  SITE sg13g2_ioSite ;" in text
+    assert "CLASS BLOCK" not in text
+
+
 def test_size_without_boundary(tmp_path):
     text = write_lef(tmp_path, boundary=False)
     assert "  SIZE 19.000 BY 9.500 ;" in text
