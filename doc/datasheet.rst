@@ -1,7 +1,7 @@
 junctionquad central cells
 ==========================
 
-The central cells send two binary ECL bits through one pad as one four-level signal. QENC2 drives the line through QTERM at the transmitting pad, QDEC2 reads it at the receiving pad against the three references of QREF, and every level is referred to the shared VCC (the chip's IOVDD, 3.0 V to 3.6 V). This page gives the timing of the encoder and the decoder, the loop through a board channel, and what you need to connect the quaternary pin safely.
+The central cells send two binary ECL bits through one pad as one four-level signal. QENC2 drives the line through QTERM at the transmitting pad, QDEC2 reads it at the receiving pad against the three references of QREF, and every level is referred to the shared VCC (the chip's IOVDD, 3.0 V to 3.6 V). This page gives the cells' levels and timing, the loop through a board channel, a group of eight links on the row's rails, the supply from the pad ring, the current density of the wiring, a comparison with the kit's own pads, and what you need to connect the quaternary pin safely.
 
 The loop is specified at 2.5 Gbaud (5 Gb/s a pin) at the typical and the slow corner.
 

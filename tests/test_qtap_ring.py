@@ -170,14 +170,6 @@ def test_strap_joins_ring_to_core_edge(tmp_path):
         assert (iovdd & piece(1.0, (rail[1] + rail[3]) / 2)).is_empty(), f"IOVDD touches the IOVSS rail at y = {rail[1]:g}"
 
 
-def test_segment_passes_main_deck(tmp_path):
-    gds = tmp_path / "segment.gds"
-    segment(gds)
-    counts = main_deck(gds, tmp_path / "main")
-    print(f"main deck: {sum(counts.values())} violations ({shown(counts)})")
-    assert not counts
-
-
 def test_segment_passes_full_deck(tmp_path):
     gds = tmp_path / "segment.gds"
     segment(gds)
