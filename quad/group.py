@@ -69,8 +69,10 @@ def text(ohms, width):
              "* VCC comes in from one QTAP at the QREF end of the row, VEE from the core grid at both ends.",
              "* Each link's encoder drives its pad, and the link's decoder reads that pad.",
              "",
-             "* Feed and rails",
+             "* Feed through QTAP, whose extraction holds only its wiring capacitance, and the rails",
              "VFEED VCC_FEED 0 {vdd}",
+             "VCORE VDD_CORE 0 1.2",
+             "XTAP VCC_FEED 0 VDD_CORE 0 QTAP",
              f"RVCC_FEED VCC_FEED {vcc_nodes[0]} {ohms[0][0] / 2:.6g}",
              f"RVEE_START 0 {vee_nodes[0]} {ohms[0][1] / 2:.6g}"]
     for index in range(1, len(ohms)):

@@ -17,3 +17,6 @@ RT FOLLOWER PAD 1
 RB1 B1 VEE 1k
 RB0 B0 VEE 1k
 .ends QDEC2
+.subckt QTAP IOVDD IOVSS VDD VSS
+CW IOVDD IOVSS 1f
+.ends QTAP
