@@ -30,16 +30,9 @@ def decoder_body(symbols, rate_gbaud):
 
     Each step takes 20 % of a symbol, as the PRBS source's edges do."""
     levels = [STEP_V / 2 - STEP_V * (2 * b1 + b0) for b1, b0 in symbols]
-    symbol = 1e-9 / rate_gbaud
-    start = loop.START_NS * 1e-9
-    points = [f"0 {levels[0]:.4f}"]
-    for index in range(1, len(levels)):
-        if levels[index] != levels[index - 1]:
-            boundary = start + index * symbol
-            points += [f"{boundary:.6e} {levels[index - 1]:.4f}",
-                       f"{boundary + prbs.EDGE_SHARE * symbol:.6e} {levels[index]:.4f}"]
+    points = prbs.pwl_levels(levels, rate_gbaud, loop.START_NS)
     lines = REFERENCE + [f"XLOAD{k} IREF{k} 0 iref_load" for k in range(1, 16)]
-    lines += [f"VPAT PAT 0 PWL({' '.join(points)})", "BQ Q 0 V = V(VR05) + V(PAT)",
+    lines += [f"VPAT PAT 0 PWL({points})", "BQ Q 0 V = V(VR05) + V(PAT)",
               f"XDEC VCC 0 Q B1 B0 IREF0 VR05 VR15 VR25 {LINES} QDEC2", "CB1 B1 0 10f", "CB0 B0 0 10f"]
     return lines, ["v(b1)", "v(b0)", "v(vr05)"]
 

@@ -58,9 +58,13 @@ def pwl(values, rate_gbaud, high, low, start_ns=0.0):
     if wrong:
         raise PrbsError(f"values must be 0 or 1, found {wrong[0]!r}")
 
+    return pwl_levels([high if value else low for value in values], rate_gbaud, start_ns)
+
+
+def pwl_levels(levels, rate_gbaud, start_ns=0.0):
+    """An ngspice PWL value list that holds one level a symbol, edges taking 20 % of a symbol."""
     symbol = 1e-9 / rate_gbaud
     start = start_ns * 1e-9
-    levels = [high if value else low for value in values]
 
     # Hold the first level, then ramp at every boundary where the level changes
     points = [(0.0, levels[0])]

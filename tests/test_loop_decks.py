@@ -79,11 +79,11 @@ def test_decoder_input_steps_between_the_levels():
     lines, columns = cellrate.decoder_body(symbols, 2.0)
     pattern = next(line for line in lines if line.startswith("VPAT"))
     points = pattern.split("PWL(")[1].rstrip(")").split()
-    pairs = list(zip(points[::2], points[1::2]))
+    pairs = [(round(float(time) * 1e12, 3), round(float(level), 4)) for time, level in zip(points[::2], points[1::2])]
     print(pairs)
-    assert pairs[0] == ("0", "0.1000")
-    assert ("2.500000e-09", "0.1000") in pairs and ("2.600000e-09", "-0.5000") in pairs
-    assert ("3.500000e-09", "-0.5000") in pairs and ("3.600000e-09", "-0.1000") in pairs
+    assert pairs[0] == (0.0, 0.1)
+    assert (2500.0, 0.1) in pairs and (2600.0, -0.5) in pairs
+    assert (3500.0, -0.5) in pairs and (3600.0, -0.1) in pairs
     assert columns == ["v(b1)", "v(b0)", "v(vr05)"]
 
 
