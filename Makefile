@@ -30,10 +30,12 @@ build/netlist/%.spice: cells/$$*/$$*.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :[file normalize cells]' -o $(@D) -N $(@F) $<
 	@grep -qi '^\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+# The kit's PCell library writes and deletes one fixed file in the temporary folder as it loads
+# (bondpad_code_pre.py), so KLayout runs that start together share nothing there: each gets a folder of its own
 build/gds/%.gds: cells/$$*/layout.py $(LAYOUT_LIB)
 	@mkdir -p $(@D)
 	@rm -f $@
-	klayout -zz -r $< -rd out=$@
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r $< -rd out=$@; status=$$?; rm -rf "$$tmp"; exit $$status
 	@test -s $@ || { echo "$< wrote no $@ (KLayout hides a script's exit status)"; exit 1; }
 
 # QREF, QENC2 and QDEC2 are placed and routed from their own netlists
