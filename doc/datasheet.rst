@@ -142,25 +142,36 @@ Each rung is one ngspice run of 135 symbols (8 before the first compared symbol,
 Group of eight links
 --------------------
 
-Eight links share one QREF in a row of 17 columns: QREF at the end where VCC comes in from QTAP, then each link's QENC2 on QTERM and its QDEC2. The bench group (benches/group.sp, written by ``make group`` from the built layouts) gives each 80 um column the resistance of its labelled rails: VCC on TopMetal2 over TopMetal1 (40 um in all, 17.2 mOhm a column) and VEE on TopMetal1 (26 um, 64.6 mOhm a column), with the kit's tech LEF sheet resistance. VEE comes from the core grid at both ends of the row. Each encoder drives its pad, each link's decoder reads that pad, and all eight encoders step through q = 0 to 3 together. The margin is the distance from each level to the reference on either side of it, negative when a level crosses one.
+Eight links share one QREF in a row of 17 columns: QREF at one end, then each link's QENC2 on QTERM and its QDEC2. Feed the row as the bench does:
+
+- VCC from the pad ring through a QTAP at each end of the row.
+- VEE from the core's ground grid, tied to both VEE bands at each end of the row and at its middle.
+
+The bench group (benches/group.sp, written by ``make group`` from the built layouts) gives each 80 um column the resistance of its labelled rails: VCC on TopMetal2 over TopMetal1 (40 um in all, 17.2 mOhm a column) and VEE on TopMetal1 (26 um, 64.6 mOhm a column), with the kit's tech LEF sheet resistance. Each QTAP adds its strap from the ring to the core edge (62.5 um of 13 um TopMetal2, 69.7 mOhm). Each encoder drives its pad, each link's decoder reads that pad, and all eight encoders step through q = 0 to 3 together. The margin is the distance from each level to the reference on either side of it, negative when a level crosses one.
 
 .. list-table:: Group of eight links on the row's rails (group, ``signoff sim signoff/central.toml group`` of 2026-12-20)
    :header-rows: 1
 
    * - Corner
      - Least margin
-     - VCC drop to the far end, q = 0
-     - Limit
+     - VCC drop along the row, q = 0
+     - VEE rise along the row, q = 0
+     - Drop in a QTAP's strap
+     - Limit on the margin
    * - tt
-     - 80.7 mV (link 7, q = 1)
-     - 19.7 mV
+     - 92.8 mV
+     - 5.1 mV
+     - 5.8 mV
+     - 4.7 mV
      - 70 mV
    * - ss
-     - 75.9 mV (link 7, q = 0)
-     - 16.3 mV
+     - 87.0 mV (link 0, q = 3)
+     - 4.2 mV
+     - 4.8 mV
+     - 3.9 mV
      - 70 mV
 
-The margin falls by about 2 mV for each link away from the feed, because each encoder's levels follow its own VCC while QREF's references follow the feed. The drop is twice the 10 mV that the row's rails were sized for, so with one QTAP a group of eight keeps its margin only because the cells' own margin is larger than the specification asks. A hand calculation gives about a quarter of the drop with a QTAP at each end of the row (second review, case 5 in the design review).
+Both rails stay under the 10 mV that the row plan sizes them for. The strap's drop is common to the whole row, so it moves levels and references together. The same bench with a single QTAP at the QREF end and VEE tied at the ends only (``signoff sim`` at commit 7a5295c) measured a VCC drop of 19.7 mV at tt and a least margin of 80.7 mV. With two QTAPs but no tie at the middle (``signoff sim`` of 2026-12-20 on the tree of this section), VEE rose by 15.7 mV at ss. Both still passed the margin limit, but missed the row plan's 10 mV (second review, case 5 in the design review).
 
 Headroom
 --------
@@ -172,7 +183,7 @@ Every npn13G2 that conducts 10 uA or more stays under 1.5 V Vce and above -0.3 V
 Supply from the pad ring
 ------------------------
 
-VCC is the chip's IOVDD. The kit's supply pads bring IOVDD only into the pad ring, so QTAP carries it to the core. Place QTAP in the ring in place of a filler, next to the group it feeds. It continues every ring rail of the kit's sg13g2_io fillers (Metal3 to TopMetal2, and the well and substrate ties) and takes IOVDD on a 13 um TopMetal2 strap from the ring's IOVDD rails to the core edge, where the IOVDD pin is. The strap cuts the ring's IOVSS rail on TopMetal2 only, which the kit's IOVDD pad does too, and IOVSS continues on Metal3 to TopMetal1.
+VCC is the chip's IOVDD. The kit's supply pads bring IOVDD only into the pad ring, so QTAP carries it to the core. Place a QTAP in the ring in place of a filler at each end of the group it feeds. It continues every ring rail of the kit's sg13g2_io fillers (Metal3 to TopMetal2, and the well and substrate ties) and takes IOVDD on a 13 um TopMetal2 strap from the ring's IOVDD rails to the core edge, where the IOVDD pin is. The strap cuts the ring's IOVSS rail on TopMetal2 only, which the kit's IOVDD pad does too, and IOVSS continues on Metal3 to TopMetal1.
 
 .. list-table:: QTAP
    :header-rows: 1
@@ -187,7 +198,7 @@ VCC is the chip's IOVDD. The kit's supply pads bring IOVDD only into the pad rin
      - Metal3 to TopMetal2 as the ring carries them
      - the ring's rails
 
-The cell is 22 um by 180 um, the pad height, and its LEF is a pad spacer on the kit's sg13g2_ioSite. The strap carries the group's 136 mA at 10.5 mA/um, under the 16 mA/um that the kit's tech LEF gives TopMetal2. A ring segment of sg13g2_IOPadAnalog, QTAP and sg13g2_IOPadIOVdd is clean in the kit's DRC deck, main and maximal rules (tests/test_qtap_ring.py). Density rules apply to the whole chip and are not run on a segment.
+The cell is 22 um by 180 um, the pad height, and its LEF is a pad spacer on the kit's sg13g2_ioSite. One strap can carry a whole group's 136 mA at 10.5 mA/um, under the 16 mA/um that the kit's tech LEF gives TopMetal2, so a group keeps working if one of its two QTAPs is left out, with the larger drop given under the group above. A ring segment of sg13g2_IOPadAnalog, QTAP and sg13g2_IOPadIOVdd is clean in the kit's DRC deck, main and maximal rules (tests/test_qtap_ring.py). Density rules apply to the whole chip and are not run on a segment.
 
 Current density
 ---------------

@@ -106,7 +106,7 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
 Cases from the second review
 ----------------------------
 
-These cases were found by reading the fixed plan and the specification against each other. Cases 3 and 4 were checked with the shortest run that shows them and case 5 with a hand calculation, and each held. None of them is closed yet.
+These cases were found by reading the fixed plan and the specification against each other. Cases 3 and 4 were checked with the shortest run that shows them and case 5 with a hand calculation, and each held. Case 5 is closed by the group bench.
 
 .. list-table::
    :header-rows: 1
@@ -128,8 +128,8 @@ These cases were found by reading the fixed plan and the specification against e
      - still open, listed
      - QTERM's resistance is fixed by the 50 Ohm match at about 41 Ohm, so the limit belongs in QENC2's follower. QENC2 has a limit transistor (QLIM) that pulls the summing node down once the follower current drops FC a VBE under its base. tests/test_short_circuit.py shorts the pad to VEE at ff with the extracted QENC2: 43.2 mA flows into the short, 3.09 mA an emitter against 3 mA, because QLIM saturates and the collector resistor cannot grow without breaking the follower's Vcb. The test stays in as an expected failure.
    * - 5\. A single QTAP cannot feed a full group within the 10 mV VCC drop.
-     - holds, listed
-     - The row carries VCC on TopMetal2 over TopMetal1 in two bands (17 to 29 um and 71 to 99 um from the pad edge, 40 um in all) and VEE in two TopMetal1 bands. With the sheet resistance of the kit's tech LEF (0.0145 Ohm for TopMetal2, 0.021 Ohm for TopMetal1), a hand calculation gives about 22 mV over a full group of 1360 um and 150 mA fed from one end, and about 5.5 mV with a QTAP at each end. The group bench, with the rail resistance read from the built layouts and the cells' own currents (about 136 mA), measures 19.7 mV at tt and 16.3 mV at ss from one end. Its margin still passes (80.7 mV at tt, 75.9 mV at ss, against 70 mV), so the case stays listed in signoff/pending as a miss of the plan's 10 mV rather than of a limit.
+     - closed
+     - The case held: from one QTAP at the QREF end, the group bench (rail resistance read from the built layouts, the cells' own currents of about 136 mA) measured 19.7 mV at tt and 16.3 mV at ss (``signoff sim`` at commit 7a5295c), against a hand calculation of about 22 mV. The group is now fed from a QTAP at each end, with each QTAP's strap resistance read from its layout, and VEE is tied to the core grid at both ends and at the middle of the row. The group bench then gives a VCC drop of 5.1 mV and a VEE rise of 5.8 mV at tt, 4.2 mV and 4.8 mV at ss. The datasheet states the feed as a placement rule.
 
 Row heights
 -----------

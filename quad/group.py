@@ -58,7 +58,7 @@ def margin_expression(q, pad):
     return f"(({first} + {second} - abs({first} - {second})) / 2)"
 
 
-def text(ohms, width):
+def text(ohms, width, tap_ohm):
     vcc_nodes = [f"VCC_{index}" for index in range(len(ohms))]
     vee_nodes = [f"VEE_{index}" for index in range(len(ohms))]
     lines = ["* group: eight QENC2 and eight QDEC2 on one QREF, with the row's rail resistance",
@@ -66,13 +66,18 @@ def text(ohms, width):
              "*",
              f"* Each column is {width:g} um wide. Its VCC (TopMetal2 over TopMetal1) and VEE (TopMetal1) resistance",
              "* comes from the full-width labelled bands of build/gds and the kit's tech LEF sheet resistance.",
-             "* VCC comes in from one QTAP at the QREF end of the row, VEE from the core grid at both ends.",
+             "* VCC comes in from the pad ring through a QTAP at each end of the row, each with its strap's",
+             f"* resistance from the ring to the core edge ({tap_ohm * 1e3:.2f} mOhm). VEE is tied to the core's ground grid",
+             "* at both ends and at the middle column, each tie through half a column of the band.",
              "* Each link's encoder drives its pad, and the link's decoder reads that pad.",
              "",
-             "* Feed through QTAP, whose extraction holds only its wiring capacitance, and the rails",
-             "VFEED VCC_FEED 0 {vdd}",
+             "* Feed from the ring through two QTAPs, whose extraction holds only their wiring capacitance",
+             "VFEED VCC_RING 0 {vdd}",
              "VCORE VDD_CORE 0 1.2",
-             "XTAP VCC_FEED 0 VDD_CORE 0 QTAP",
+             "XTAP VCC_RING 0 VDD_CORE 0 QTAP",
+             "XTAP_END VCC_RING 0 VDD_CORE 0 QTAP",
+             f"RTAP VCC_RING VCC_FEED {tap_ohm:.6g}",
+             f"RTAP_END VCC_RING VCC_FEED_END {tap_ohm:.6g}",
              f"RVCC_FEED VCC_FEED {vcc_nodes[0]} {ohms[0][0] / 2:.6g}",
              f"RVEE_START 0 {vee_nodes[0]} {ohms[0][1] / 2:.6g}"]
     for index in range(1, len(ohms)):
@@ -80,7 +85,10 @@ def text(ohms, width):
         vee = (ohms[index - 1][1] + ohms[index][1]) / 2
         lines += [f"RVCC_{index} {vcc_nodes[index - 1]} {vcc_nodes[index]} {vcc:.6g}",
                   f"RVEE_{index} {vee_nodes[index - 1]} {vee_nodes[index]} {vee:.6g}"]
-    lines += [f"RVEE_END {vee_nodes[-1]} 0 {ohms[-1][1] / 2:.6g}", ""]
+    middle = len(ohms) // 2
+    lines += [f"RVCC_END {vcc_nodes[-1]} VCC_FEED_END {ohms[-1][0] / 2:.6g}",
+              f"RVEE_MIDDLE {vee_nodes[middle]} 0 {ohms[middle][1] / 2:.6g}",
+              f"RVEE_END {vee_nodes[-1]} 0 {ohms[-1][1] / 2:.6g}", ""]
 
     # Reference, then the links with one IREF line for each cell
     lines += ["* Reference at the feed end",
@@ -106,8 +114,18 @@ def text(ohms, width):
                       f"echo group: q {q} link {link} margin $&level mV",
                       "if level < margin * 1e3", "  let margin = level / 1e3", "end"]
         if q == 0:
-            lines += [f"let drop = 1e3 * (v(VCC_FEED) - v({vcc_nodes[-1]}))",
-                      "echo vcc_drop_max_mv = $&drop"]
+            # Take the drop from the higher feed to the lowest column, and through a tap's strap
+            lines += ["let feed = v(VCC_FEED)", "let low_feed = v(VCC_FEED_END)",
+                      "if v(VCC_FEED_END) > feed", "  let feed = v(VCC_FEED_END)", "  let low_feed = v(VCC_FEED)", "end",
+                      "let drop = 0"]
+            for node in vcc_nodes:
+                lines += [f"if feed - v({node}) > drop", f"  let drop = feed - v({node})", "end"]
+            lines += ["let drop = 1e3 * drop", "echo vcc_drop_max_mv = $&drop",
+                      "let strap = 1e3 * (v(VCC_RING) - low_feed)",
+                      "echo tap_drop_max_mv = $&strap", "let rise = 0"]
+            for node in vee_nodes:
+                lines += [f"if v({node}) > rise", f"  let rise = v({node})", "end"]
+            lines += ["let rise = 1e3 * rise", "echo vee_rise_max_mv = $&rise"]
     lines += ["let margin = 1e3 * margin", "echo margin_min_mv = $&margin", ".endc", "", ".end", ""]
     return "\n".join(lines)
 
@@ -119,13 +137,15 @@ def main(argv=None):
     parser.add_argument("--output", default=str(FILE), help="where to write (default: benches/group.sp)")
     args = parser.parse_args(argv)
     try:
-        ohms, width = column_ohms(args.gds, rails.tech_lef().read_text())
+        lef_text = rails.tech_lef().read_text()
+        ohms, width = column_ohms(args.gds, lef_text)
+        tap_ohm, _, _ = rails.strap_ohm(Path(args.gds) / "QTAP.gds", lef_text)
     except rails.RailError as error:
         print(f"group: error: {error}", file=sys.stderr)
         return 1
-    Path(args.output).write_text(text(ohms, width))
+    Path(args.output).write_text(text(ohms, width, tap_ohm))
     print(f"group: {len(ohms)} columns of {width:g} um, VCC {ohms[1][0] * 1e3:.2f} mOhm and "
-          f"VEE {ohms[1][1] * 1e3:.2f} mOhm a column; wrote {args.output}")
+          f"VEE {ohms[1][1] * 1e3:.2f} mOhm a column, QTAP strap {tap_ohm * 1e3:.2f} mOhm; wrote {args.output}")
     return 0
 
 

@@ -91,3 +91,54 @@ def ohm_per_um(net_bands, lef_text):
             raise RailError(f"a {layer} band has no width")
         conductance += width / sheet_resistance(lef_text, layer)
     return 1.0 / conductance
+
+
+def strap_ohm(gds, lef_text, net="IOVDD", layer="TopMetal2"):
+    """Resistance of a cell's labelled strap from the top of the full-width rails below it to the top edge.
+
+    Returns (ohm, width, length) in Ohm and um.
+    """
+    gds = Path(gds)
+    if not gds.is_file():
+        raise RailError(f"{gds} does not exist")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    outline = db.Region(top.begin_shapes_rec(layout.layer(*BOUNDARY))).bbox()
+    if outline.empty():
+        raise RailError(f"{gds} has no cell boundary on {BOUNDARY[0]}/{BOUNDARY[1]}")
+    number, datatype, text_type = TOP_LAYERS[layer]
+    metal = db.Region(top.begin_shapes_rec(layout.layer(number, datatype))).merged()
+    labels = [shape.text_pos for shape in top.shapes(layout.layer(number, text_type)).each()
+              if shape.is_text() and shape.text_string == net]
+    if not labels:
+        raise RailError(f"{gds} has no {net} label on {layer}")
+
+    # Keep the label that sits on metal narrower than the cell, measured on a thin row through it
+    straps = []
+    for label in labels:
+        row = metal & db.Region(db.Box(outline.left, label.y - 5, outline.right, label.y + 5))
+        pieces = [box for box in (polygon.bbox() for polygon in row.each()) if box.contains(label)]
+        if not pieces:
+            raise RailError(f"{gds}: label {net} on {layer} at {label.y * layout.dbu:.2f} um is on no metal")
+        if pieces[0].width() < outline.width():
+            straps.append((label, pieces[0].width()))
+    if len(straps) != 1:
+        raise RailError(f"{gds}: {len(straps)} {net} labels on {layer} sit on a strap narrower than the cell, not one")
+    (label, width), = straps
+    y = label.y
+
+    # Find the highest full-width rail under the label: rows that no gap in the metal reaches
+    gaps = (db.Region(outline) - metal).decompose_trapezoids_to_region()
+    spans = sorted((piece.bbox().bottom, piece.bbox().top) for piece in gaps.each())
+    tops, reached = [], outline.bottom
+    for bottom, upper in spans + [(outline.top, outline.top)]:
+        if bottom > reached:
+            tops.append(bottom)
+        reached = max(reached, upper)
+    tops = [value for value in tops if value <= y]
+    if not tops:
+        raise RailError(f"{gds}: no full-width {layer} rail under the {net} strap")
+    length = outline.top - max(tops)
+    ohm = sheet_resistance(lef_text, layer) * length / width
+    return ohm, width * layout.dbu, length * layout.dbu

@@ -42,6 +42,38 @@ def write_cell(path, vcc_right=80.0, vee_label_y=35.0):
     return path
 
 
+def write_tap(path, strap_label_y=150.0, strap_right=17.5):
+    """A 22 um by 180 um cell with a full-width TopMetal2 ring rail and a 13 um strap from it to the top edge."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("TAP")
+    cell.shapes(layout.layer(189, 0)).insert(db.DBox(0, 0, 22, 180))
+    metal = layout.layer(134, 0)
+    cell.shapes(metal).insert(db.DBox(0, 100, 22, 110))
+    cell.shapes(metal).insert(db.DBox(4.5, 100, strap_right, 180))
+    for y in (105.0, strap_label_y):
+        cell.shapes(layout.layer(134, 25)).insert(db.DText("IOVDD", 11.0, y))
+    layout.write(str(path))
+    return path
+
+
+def test_strap_matches_a_hand_calculation(tmp_path):
+    ohm, width, length = rails.strap_ohm(write_tap(tmp_path / "tap.gds"), LEF)
+
+    # 70 um of TopMetal2, 13 um wide, at 14.5 mOhm a square
+    hand = 0.0145 * 70 / 13
+    print(f"strap {ohm * 1e3:.2f} mOhm (hand {hand * 1e3:.2f}), {width:g} um by {length:g} um")
+    assert (width, length) == (pytest.approx(13.0), pytest.approx(70.0))
+    assert ohm == pytest.approx(hand, rel=1e-6)
+
+
+def test_strap_label_on_the_ring_alone_fails(tmp_path):
+    with pytest.raises(rails.RailError, match="0 IOVDD labels"):
+        rails.strap_ohm(write_tap(tmp_path / "tap.gds", strap_label_y=107.0), LEF)
+    with pytest.raises(rails.RailError, match="does not exist"):
+        rails.strap_ohm(tmp_path / "missing.gds", LEF)
+
+
 def test_bands_match_a_hand_calculation(tmp_path):
     found, width = rails.bands(write_cell(tmp_path / "cell.gds"))
     vcc = rails.ohm_per_um(found["VCC"], LEF) * width
@@ -76,15 +108,17 @@ def test_missing_layout_and_resistance_fail(tmp_path):
 
 
 def test_committed_group_bench_is_the_generated_one():
-    ohms, width = group.column_ohms(spice.ROOT / "build" / "gds", rails.tech_lef().read_text())
+    lef_text = rails.tech_lef().read_text()
+    ohms, width = group.column_ohms(spice.ROOT / "build" / "gds", lef_text)
+    tap_ohm, _, _ = rails.strap_ohm(spice.ROOT / "build" / "gds" / "QTAP.gds", lef_text)
     committed = (spice.ROOT / "benches" / "group.sp").read_text()
-    assert committed == group.text(ohms, width), "benches/group.sp is stale: run make group"
+    assert committed == group.text(ohms, width, tap_ohm), "benches/group.sp is stale: run make group"
 
 
 @pytest.mark.parametrize("first, second", [(3, 5), (5, 3)])
 def test_least_margin_in_either_order(tmp_path, first, second):
     ohms = [(0.01, 0.05)] * len(group.columns())
-    deck = group.text(ohms, 80.0)
+    deck = group.text(ohms, 80.0, 0.066)
 
     # Move one link's levels up 30 mV and another's down 40 mV
     deck = re.sub(rf"^(XENC{first} .* QENC2)$", r"\1 offset=0.03", deck, flags=re.M)
