@@ -62,24 +62,9 @@ def deck(head, body, columns, rate_gbaud, options=()):
     return "\n".join(lines).replace("$ROOT", str(Path.cwd())) + "\n"
 
 
-BODIES = {"dec": decoder_body, "enc": encoder_body}
-
 # With the default reltol, the decoder alone stops at ss with 'Timestep too small' in QREF's QR25 at
-# 0.5 Gbaud, on a quiet line. Such a rung runs again with a tighter reltol, which runs through but
-# costs half as much again in every rung.
-RETRY_OPTIONS = ("option reltol=1e-4",)
-
-
-def simulate(folder, text, retry_text):
-    """Run one rung, and once more with retry_text where ngspice stops on its time step."""
-    try:
-        loop.simulate(folder, text)
-    except loop.LoopError:
-        log = Path(folder) / "ngspice.log"
-        if not log.is_file() or "timestep too small" not in log.read_text().lower():
-            raise
-        print(f"cellrate: {folder} stopped with 'Timestep too small'; running it again with {', '.join(RETRY_OPTIONS)}")
-        loop.simulate(folder, retry_text)
+# 0.5 Gbaud, on a quiet line; a tighter reltol runs through
+BODIES = {"dec": (decoder_body, ["option reltol=1e-4"]), "enc": (encoder_body, [])}
 
 
 def main(argv=None):
@@ -93,9 +78,10 @@ def main(argv=None):
         symbols = prbs.symbols(loop.SYMBOLS)
 
         def passes(rate):
-            body, columns = BODIES[args.cell](symbols, rate)
+            build, options = BODIES[args.cell]
+            body, columns = build(symbols, rate)
             folder = Path(args.run) / f"rate_{rate:g}".replace(".", "p")
-            simulate(folder, deck(head, body, columns, rate), deck(head, body, columns, rate, RETRY_OPTIONS))
+            loop.simulate(folder, deck(head, body, columns, rate, options))
             result = loopcheck.check(folder / "wave.txt", symbols, rate, loop.START_NS)
             print(f"cellrate: {args.cell} at {rate:g} Gbaud: {result.errors} errors, eye {result.eye_ui:.4f} UI")
             return result.passed

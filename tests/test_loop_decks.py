@@ -3,7 +3,6 @@
 import os
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
@@ -102,38 +101,3 @@ def test_cellrate_on_a_folder_without_a_run_fails(tmp_path):
     assert done.returncode == 1
     assert "cellrate: error" in done.stderr and "rate_max_gbaud" not in done.stdout
 
-
-def fake_ngspice(monkeypatch, logs):
-    """loop.simulate stand-in that writes each given log in turn and fails on all but an empty one."""
-    decks = []
-
-    def simulate(folder, text):
-        decks.append(text)
-        log = logs[len(decks) - 1]
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        (Path(folder) / "ngspice.log").write_text(log)
-        if log:
-            raise loop.LoopError(f"ngspice failed in {folder}: {log}")
-
-    monkeypatch.setattr(loop, "simulate", simulate)
-    return decks
-
-
-def test_rung_stopped_on_its_time_step_runs_again_tighter(tmp_path, monkeypatch):
-    decks = fake_ngspice(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; time = 3.4e-08", ""])
-    cellrate.simulate(tmp_path / "rung", "first deck", "retry deck")
-    print(f"decks run: {decks}")
-    assert decks == ["first deck", "retry deck"]
-
-
-def test_rung_failing_otherwise_is_not_run_again(tmp_path, monkeypatch):
-    decks = fake_ngspice(monkeypatch, ["Error: incomplete or empty netlist", ""])
-    with pytest.raises(loop.LoopError, match="empty netlist"):
-        cellrate.simulate(tmp_path / "rung", "first deck", "retry deck")
-    assert decks == ["first deck"]
-
-
-def test_retry_that_fails_again_fails(tmp_path, monkeypatch):
-    fake_ngspice(monkeypatch, ["Timestep too small", "Timestep too small"])
-    with pytest.raises(loop.LoopError, match="Timestep too small"):
-        cellrate.simulate(tmp_path / "rung", "first deck", "retry deck")
