@@ -14,7 +14,7 @@ LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LAYOUT_LIB := quad/layout.py quad/kitlef.py quad/autolayout.py quad/router.py
 
-.PHONY: all netlists layouts lefs extracted tables check test signoff pending update-lef stacks celltables transfer channel group eyes current-density clean
+.PHONY: all netlists layouts lefs extracted tables check test signoff pending update-lef stacks celltables transfer channel group eyes current-density doc clean
 .SECONDEXPANSION:
 
 all: netlists layouts lefs extracted tables
@@ -24,11 +24,15 @@ layouts: $(LAYOUTS)
 lefs: $(LEFS)
 extracted: $(EXTRACTED)
 
-# Netlist with the kit's xschemrc. xschem quits without a netlist when HOME has no .xschem folder
-build/netlist/%.spice: cells/$$*/$$*.sch
-	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :[file normalize cells]' -o $(@D) -N $(@F) $<
-	@grep -qi '^\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+# Netlist with the kit's xschemrc, then expand the parts. xschem quits without a netlist when HOME
+# has no .xschem folder, and names a missing symbol only inside the netlist.
+PARTS := $(wildcard cells/parts/*.sch cells/parts/*.sym)
+build/netlist/%.spice: cells/$$*/$$*.sch $(PARTS) quad/flatnet.py quad/netcompare.py
+	@mkdir -p $(@D)/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :[file normalize cells]' -o $(@D)/xschem -N $(@F) $<
+	@grep -qi '^\.subckt $*\b' $(@D)/xschem/$(@F) || { echo "xschem wrote no subcircuit $* in $(@D)/xschem/$(@F)"; exit 1; }
+	@! grep -q 'IS MISSING' $(@D)/xschem/$(@F) || { grep 'IS MISSING' $(@D)/xschem/$(@F); echo "$< uses a symbol that xschem cannot find"; exit 1; }
+	$(PYTHON) -m quad.flatnet $(@D)/xschem/$(@F) $* $@ --keep $(CELLS) --source $<
 
 # The kit's PCell library writes and deletes one fixed file in the temporary folder as it loads
 # (bondpad_code_pre.py), so KLayout runs that start together share nothing there: each gets a folder of its own
@@ -83,6 +87,18 @@ celltables:
 transfer:
 	@test -f build/signoff/central/spec/dec_dc/tt/sweep.txt || { echo "no dec_dc run in build/signoff/central: run make signoff first"; exit 1; }
 	$(PYTHON) -m quad.transfer build/signoff/central/spec/dec_dc/tt/sweep.txt --title "QDEC2 DC transfer, tt" --output doc/dec_transfer_tt.svg
+
+# Every schematic and part as SVG, for reading without xschem
+SCHEMATICS := $(wildcard cells/*/*.sch)
+doc: $(SCHEMATICS)
+	@mkdir -p build/doc $(HOME)/.xschem
+	@for schematic in $(SCHEMATICS); do \
+		name=$$(basename $$schematic .sch); \
+		xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :[file normalize cells]' \
+			--svg --plotfile build/doc/$$name.svg $$schematic > /dev/null || exit 1; \
+		test -s build/doc/$$name.svg || { echo "xschem wrote no build/doc/$$name.svg"; exit 1; }; \
+		echo "wrote build/doc/$$name.svg"; \
+	done
 
 # Board channel of the loop, generated
 channel:

@@ -36,7 +36,7 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - serious
      - At the top of the supply range the simple current source under the weighted switches went over the 1.5 V Vce limit, and no corner looked at high VCC.
      - The weighted switches and the VR25 comparator use split tails. The ff corner binds the device limits, and 3.6 V at 125 °C is later work.
-     - the headroom bench at the ff corner (3.6 V, -40 C) for QREF, QENC2 in all four input states (whose weighted switches stand on cascodes QK1 and QK0) and the QTERM follower fixture; QDEC2's comparators stand on resistor tails, because at 3.0 V and -40 C no source fits under them (see R16); the hot and cold corners of the device-window issue bind every cell and are listed in signoff/pending until it is taken.
+     - the headroom bench at the ff corner (3.6 V, -40 C) for QREF, QENC2 in all four input states (whose weighted switches XW1 and XW0 stand on their cascodes QK) and the QTERM follower fixture; QDEC2's comparators stand on resistor tails, because at 3.0 V and -40 C no source fits under them (see R16); the hot and cold corners of the device-window issue bind every cell and are listed in signoff/pending until it is taken.
    * - R6. Rail drop across a group of eight links
      - serious
      - A narrow rail fed at the centre left the farthest cell well off QREF. A shared tail bias also made that cell's tails weak, which shrank its step and its margins.

@@ -304,8 +304,8 @@ MACRO QARRAY
       RECT 228.000 36.000 236.000 40.000 ;
       RECT 228.000 68.000 236.000 76.000 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 32.000 8.000 ;
-      RECT 0.000 8.000 80.000 52.000 ;
+      RECT 0.000 0.000 32.000 4.000 ;
+      RECT 0.000 4.000 36.000 52.000 ;
       RECT 0.000 52.000 144.000 60.000 ;
       RECT 0.000 60.000 24.000 68.000 ;
       RECT 0.000 68.000 140.000 72.000 ;
@@ -313,10 +313,11 @@ MACRO QARRAY
       RECT 0.000 80.000 88.000 84.000 ;
       RECT 0.000 84.000 4.000 100.000 ;
       RECT 8.000 84.000 12.000 88.000 ;
-      RECT 36.000 0.000 72.000 8.000 ;
+      RECT 36.000 0.000 72.000 52.000 ;
       RECT 36.000 60.000 156.000 68.000 ;
       RECT 36.000 72.000 72.000 80.000 ;
       RECT 56.000 84.000 112.000 88.000 ;
+      RECT 72.000 8.000 80.000 52.000 ;
       RECT 76.000 72.000 92.000 76.000 ;
       RECT 76.000 76.000 160.000 80.000 ;
       RECT 80.000 88.000 112.000 92.000 ;
@@ -399,34 +400,36 @@ MACRO QARRAY
       RECT 232.000 52.000 236.000 96.000 ;
       RECT 236.000 4.000 240.000 28.000 ;
     LAYER Metal3 ;
-      RECT 0.000 20.000 72.000 28.000 ;
-      RECT 0.000 28.000 76.000 36.000 ;
-      RECT 0.000 44.000 72.000 48.000 ;
-      RECT 0.000 52.000 80.000 56.000 ;
-      RECT 0.000 56.000 68.000 60.000 ;
+      RECT 0.000 24.000 76.000 28.000 ;
+      RECT 0.000 28.000 80.000 36.000 ;
+      RECT 0.000 44.000 80.000 48.000 ;
+      RECT 0.000 56.000 80.000 60.000 ;
       RECT 0.000 68.000 80.000 72.000 ;
-      RECT 0.000 80.000 80.000 84.000 ;
+      RECT 0.000 80.000 72.000 84.000 ;
       RECT 4.000 0.000 16.000 4.000 ;
       RECT 4.000 4.000 48.000 8.000 ;
-      RECT 4.000 8.000 36.000 12.000 ;
+      RECT 4.000 8.000 80.000 12.000 ;
       RECT 4.000 12.000 68.000 16.000 ;
+      RECT 4.000 52.000 80.000 56.000 ;
+      RECT 8.000 16.000 72.000 20.000 ;
+      RECT 8.000 64.000 12.000 68.000 ;
       RECT 8.000 84.000 76.000 88.000 ;
       RECT 12.000 48.000 80.000 52.000 ;
       RECT 12.000 60.000 20.000 64.000 ;
-      RECT 12.000 72.000 72.000 76.000 ;
-      RECT 16.000 16.000 72.000 20.000 ;
+      RECT 16.000 20.000 20.000 24.000 ;
+      RECT 16.000 40.000 72.000 44.000 ;
       RECT 16.000 64.000 24.000 68.000 ;
-      RECT 20.000 40.000 72.000 44.000 ;
+      RECT 24.000 20.000 80.000 24.000 ;
       RECT 24.000 60.000 28.000 68.000 ;
-      RECT 28.000 0.000 52.000 4.000 ;
-      RECT 32.000 60.000 36.000 64.000 ;
-      RECT 32.000 64.000 64.000 68.000 ;
-      RECT 40.000 8.000 80.000 12.000 ;
-      RECT 48.000 60.000 64.000 64.000 ;
+      RECT 28.000 0.000 60.000 4.000 ;
+      RECT 32.000 60.000 36.000 68.000 ;
+      RECT 40.000 60.000 44.000 64.000 ;
+      RECT 40.000 64.000 64.000 68.000 ;
+      RECT 48.000 60.000 56.000 64.000 ;
+      RECT 48.000 76.000 68.000 80.000 ;
       RECT 60.000 0.000 72.000 8.000 ;
       RECT 68.000 60.000 72.000 64.000 ;
       RECT 68.000 64.000 124.000 68.000 ;
-      RECT 72.000 20.000 80.000 24.000 ;
       RECT 80.000 88.000 84.000 92.000 ;
       RECT 84.000 60.000 152.000 64.000 ;
       RECT 84.000 68.000 156.000 72.000 ;
@@ -508,32 +511,28 @@ MACRO QARRAY
       RECT 0.000 65.400 236.000 68.000 ;
       RECT 2.000 48.250 240.000 65.400 ;
       RECT 8.000 0.000 12.000 8.000 ;
-      RECT 8.000 24.000 16.000 32.000 ;
-      RECT 8.000 32.000 20.000 36.000 ;
+      RECT 8.000 24.000 20.000 28.000 ;
+      RECT 8.000 28.000 24.000 36.000 ;
       RECT 8.000 44.000 12.000 48.000 ;
       RECT 8.000 68.000 12.000 72.000 ;
-      RECT 12.000 12.000 16.000 24.000 ;
-      RECT 20.000 16.000 24.000 24.000 ;
-      RECT 20.000 24.000 28.000 32.000 ;
-      RECT 20.000 32.000 24.000 48.000 ;
+      RECT 16.000 16.000 20.000 24.000 ;
+      RECT 16.000 36.000 24.000 48.000 ;
       RECT 20.000 68.000 32.000 72.000 ;
+      RECT 24.000 24.000 28.000 32.000 ;
       RECT 24.000 72.000 28.000 88.000 ;
       RECT 28.000 0.000 32.000 8.000 ;
-      RECT 28.000 44.000 36.000 48.000 ;
-      RECT 32.000 4.000 36.000 36.000 ;
-      RECT 32.000 36.000 36.000 44.000 ;
-      RECT 36.000 20.000 40.000 36.000 ;
+      RECT 28.000 44.000 32.000 48.000 ;
+      RECT 36.000 24.000 40.000 32.000 ;
       RECT 40.000 32.000 44.000 48.000 ;
       RECT 40.000 68.000 44.000 72.000 ;
       RECT 48.000 8.000 56.000 48.000 ;
       RECT 48.000 68.000 56.000 72.000 ;
       RECT 48.000 72.000 52.000 88.000 ;
-      RECT 56.000 16.000 60.000 36.000 ;
-      RECT 60.000 24.000 64.000 36.000 ;
-      RECT 60.000 44.000 64.000 48.000 ;
+      RECT 56.000 0.000 60.000 44.000 ;
+      RECT 56.000 44.000 64.000 48.000 ;
       RECT 60.000 68.000 64.000 72.000 ;
-      RECT 68.000 0.000 72.000 48.000 ;
-      RECT 72.000 68.000 80.000 88.000 ;
+      RECT 68.000 68.000 80.000 72.000 ;
+      RECT 72.000 72.000 80.000 88.000 ;
       RECT 84.000 68.000 116.000 92.000 ;
       RECT 84.000 92.000 88.000 96.000 ;
       RECT 88.000 4.000 92.000 8.000 ;

@@ -207,8 +207,8 @@ MACRO QREF
       RECT 76.000 64.000 80.000 72.000 ;
       RECT 76.000 76.000 80.000 88.000 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 32.000 8.000 ;
-      RECT 0.000 8.000 36.000 60.000 ;
+      RECT 0.000 0.000 32.000 4.000 ;
+      RECT 0.000 4.000 36.000 60.000 ;
       RECT 0.000 60.000 24.000 68.000 ;
       RECT 0.000 68.000 76.000 72.000 ;
       RECT 0.000 72.000 32.000 80.000 ;
@@ -221,63 +221,60 @@ MACRO QREF
       RECT 72.000 8.000 80.000 68.000 ;
       RECT 76.000 68.000 80.000 88.000 ;
     LAYER Metal3 ;
-      RECT 0.000 20.000 72.000 28.000 ;
-      RECT 0.000 28.000 76.000 36.000 ;
-      RECT 0.000 44.000 72.000 48.000 ;
-      RECT 0.000 52.000 80.000 56.000 ;
-      RECT 0.000 56.000 68.000 60.000 ;
+      RECT 0.000 24.000 76.000 28.000 ;
+      RECT 0.000 28.000 80.000 36.000 ;
+      RECT 0.000 44.000 80.000 48.000 ;
+      RECT 0.000 56.000 80.000 60.000 ;
       RECT 0.000 68.000 68.000 72.000 ;
-      RECT 0.000 80.000 80.000 84.000 ;
+      RECT 0.000 80.000 72.000 84.000 ;
       RECT 4.000 0.000 16.000 4.000 ;
       RECT 4.000 4.000 48.000 8.000 ;
-      RECT 4.000 8.000 36.000 12.000 ;
+      RECT 4.000 8.000 80.000 12.000 ;
       RECT 4.000 12.000 68.000 16.000 ;
+      RECT 4.000 52.000 80.000 56.000 ;
+      RECT 8.000 16.000 72.000 20.000 ;
+      RECT 8.000 64.000 12.000 68.000 ;
       RECT 8.000 84.000 76.000 88.000 ;
       RECT 12.000 48.000 80.000 52.000 ;
       RECT 12.000 60.000 20.000 64.000 ;
-      RECT 12.000 72.000 68.000 76.000 ;
-      RECT 16.000 16.000 72.000 20.000 ;
+      RECT 16.000 20.000 20.000 24.000 ;
+      RECT 16.000 40.000 72.000 44.000 ;
       RECT 16.000 64.000 24.000 68.000 ;
-      RECT 20.000 40.000 72.000 44.000 ;
+      RECT 24.000 20.000 80.000 24.000 ;
       RECT 24.000 60.000 28.000 68.000 ;
-      RECT 28.000 0.000 52.000 4.000 ;
-      RECT 32.000 60.000 36.000 64.000 ;
-      RECT 32.000 64.000 64.000 68.000 ;
-      RECT 40.000 8.000 80.000 12.000 ;
-      RECT 48.000 60.000 64.000 64.000 ;
+      RECT 28.000 0.000 60.000 4.000 ;
+      RECT 32.000 60.000 36.000 68.000 ;
+      RECT 40.000 60.000 44.000 64.000 ;
+      RECT 40.000 64.000 64.000 68.000 ;
+      RECT 48.000 60.000 56.000 64.000 ;
+      RECT 48.000 76.000 68.000 80.000 ;
       RECT 60.000 0.000 72.000 8.000 ;
-      RECT 68.000 60.000 72.000 76.000 ;
-      RECT 72.000 20.000 80.000 24.000 ;
-      RECT 72.000 64.000 80.000 72.000 ;
+      RECT 68.000 60.000 72.000 64.000 ;
+      RECT 68.000 64.000 80.000 72.000 ;
     LAYER Metal4 ;
       RECT 8.000 0.000 12.000 8.000 ;
-      RECT 8.000 24.000 16.000 32.000 ;
-      RECT 8.000 32.000 20.000 36.000 ;
+      RECT 8.000 24.000 20.000 28.000 ;
+      RECT 8.000 28.000 24.000 36.000 ;
       RECT 8.000 44.000 12.000 48.000 ;
       RECT 8.000 65.400 12.000 72.000 ;
-      RECT 12.000 12.000 16.000 24.000 ;
-      RECT 20.000 16.000 24.000 24.000 ;
-      RECT 20.000 24.000 28.000 32.000 ;
-      RECT 20.000 32.000 24.000 48.000 ;
-      RECT 20.000 65.400 36.000 68.000 ;
-      RECT 20.000 68.000 32.000 72.000 ;
+      RECT 16.000 16.000 20.000 24.000 ;
+      RECT 16.000 36.000 24.000 48.000 ;
+      RECT 20.000 65.400 32.000 72.000 ;
+      RECT 24.000 24.000 28.000 32.000 ;
       RECT 24.000 72.000 28.000 88.000 ;
       RECT 28.000 0.000 32.000 8.000 ;
-      RECT 28.000 44.000 36.000 48.000 ;
-      RECT 32.000 4.000 36.000 36.000 ;
-      RECT 32.000 36.000 36.000 44.000 ;
-      RECT 36.000 20.000 40.000 36.000 ;
+      RECT 28.000 44.000 32.000 48.000 ;
+      RECT 36.000 24.000 40.000 32.000 ;
       RECT 40.000 32.000 44.000 48.000 ;
       RECT 40.000 65.400 44.000 72.000 ;
       RECT 48.000 8.000 56.000 48.000 ;
       RECT 48.000 65.400 56.000 72.000 ;
       RECT 48.000 72.000 52.000 88.000 ;
-      RECT 56.000 16.000 60.000 36.000 ;
-      RECT 60.000 24.000 64.000 36.000 ;
-      RECT 60.000 44.000 64.000 48.000 ;
+      RECT 56.000 0.000 60.000 44.000 ;
+      RECT 56.000 44.000 64.000 48.000 ;
       RECT 60.000 65.400 64.000 72.000 ;
-      RECT 68.000 0.000 72.000 48.000 ;
-      RECT 72.000 65.400 80.000 88.000 ;
+      RECT 68.000 65.400 80.000 72.000 ;
+      RECT 72.000 72.000 80.000 88.000 ;
     LAYER Metal5 ;
       RECT 0.000 68.000 76.000 100.000 ;
       RECT 4.000 0.000 12.000 8.000 ;

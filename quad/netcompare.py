@@ -80,17 +80,18 @@ def expand(text, cell, keep=()):
     """Ports and device lines of a cell with its subcircuits expanded.
 
     Each device is (name, nets, model, settings), settings as [(key, value)] in their own spelling
-    with the parameters of the enclosing parts put in. Instances of the subcircuits named in keep
-    stay as they are, model and all.
+    with the parameters of the enclosing parts put in. A part's device or inner net takes the
+    part instance's name as a suffix, X dropped: device Q in instance XS1A becomes XQS1A, and its
+    net E becomes ES1A. Instances of the subcircuits named in keep stay as they are.
     """
     circuits = subcircuits(text)
     if cell.lower() not in circuits:
         raise NetlistError(f"no .subckt {cell}")
     kept = {name.lower() for name in keep}
     ports, _, _ = circuits[cell.lower()]
-    devices = []
+    devices, names = [], set()
 
-    def walk(name, nets, parameters, path, depth):
+    def walk(name, nets, parameters, suffix, depth):
         if depth > 20:
             raise NetlistError(f"subcircuits nest deeper than 20 levels under {cell}")
         _, defaults, body = circuits[name]
@@ -106,28 +107,32 @@ def expand(text, cell, keep=()):
             if not plain:
                 raise NetlistError(f"no model in '{line}'")
             model = plain[-1]
-            local = [nets.get(net, f"{path}{net}") for net in plain[:-1]]
-            device = f"{path}{words[0]}" if not path else f"{path}{words[0].lstrip('Xx')}"
+            local = [nets.get(net, f"{net}{suffix}") for net in plain[:-1]]
+            own = words[0][1:] if words[0][:1] in "Xx" else words[0]
             if model.lower() in circuits and model.lower() not in kept:
                 inner_ports = circuits[model.lower()][0]
                 if len(local) != len(inner_ports):
                     raise NetlistError(f"'{line}' gives {len(local)} nets to {model}, which has {len(inner_ports)} ports")
                 walk(model.lower(), dict(zip(inner_ports, local)), {key.lower(): value for key, value in settings},
-                     f"{device}_", depth + 1)
+                     f"{own}{suffix}", depth + 1)
             elif model.lower() in ROLES or model.lower() in kept:
+                device = f"X{own}{suffix}" if suffix or words[0][:1] in "Xx" else words[0]
+                if device.upper() in names:
+                    raise NetlistError(f"two devices of {cell} take the name {device}")
+                names.add(device.upper())
                 devices.append((device, local, model, settings))
             else:
                 raise NetlistError(f"unknown model or subcircuit '{model}' in '{line}'")
 
     walk(cell.lower(), {port: port for port in ports}, {}, "", 0)
-    if not devices:
-        raise NetlistError(f".subckt {cell} holds no device")
     return ports, devices
 
 
 def flatten(text, cell):
     """Ports and devices of a cell with every subcircuit expanded: [(model, nets, sizes)]."""
     ports, lines = expand(text, cell)
+    if not lines:
+        raise NetlistError(f".subckt {cell} holds no device")
     devices = []
     for name, local, model, settings in lines:
         model = model.lower()

@@ -89,3 +89,8 @@ def test_schematic_holds_the_circuit_it_replaced(cell):
     result = netcompare.compare(netcompare.flatten(before.read_text(), cell), netcompare.flatten(now.read_text(), cell))
     print(f"{cell}: {result or 'the same devices, sizes and connections'}")
     assert result is None
+
+
+def test_empty_cell_is_no_comparison():
+    with pytest.raises(netcompare.NetlistError, match="holds no device"):
+        netcompare.flatten(".subckt CELL VCC VEE\n.ends\n", "CELL")

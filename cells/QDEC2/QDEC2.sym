@@ -16,16 +16,16 @@ L 4 -100 -190 -80 -190 {}
 B 5 -102.5 -192.5 -97.5 -187.5 {name=VEE dir=inout}
 T {VEE} -75 -196 0 0 0.2 0.2 {}
 L 4 -100 -170 -80 -170 {}
-B 5 -102.5 -172.5 -97.5 -167.5 {name=Q dir=inout}
+B 5 -102.5 -172.5 -97.5 -167.5 {name=Q dir=in}
 T {Q} -75 -176 0 0 0.2 0.2 {}
 L 4 80 -210 100 -210 {}
-B 5 97.5 -212.5 102.5 -207.5 {name=B1 dir=inout}
+B 5 97.5 -212.5 102.5 -207.5 {name=B1 dir=out}
 T {B1} 75 -216 0 1 0.2 0.2 {}
 L 4 80 -190 100 -190 {}
-B 5 97.5 -192.5 102.5 -187.5 {name=B0 dir=inout}
+B 5 97.5 -192.5 102.5 -187.5 {name=B0 dir=out}
 T {B0} 75 -196 0 1 0.2 0.2 {}
 L 4 80 -170 100 -170 {}
-B 5 97.5 -172.5 102.5 -167.5 {name=IREF dir=inout}
+B 5 97.5 -172.5 102.5 -167.5 {name=IREF dir=in}
 T {IREF} 75 -176 0 1 0.2 0.2 {}
 L 4 80 -150 100 -150 {}
 B 5 97.5 -152.5 102.5 -147.5 {name=VR05 dir=inout}

@@ -16,16 +16,16 @@ L 4 -100 -180 -80 -180 {}
 B 5 -102.5 -182.5 -97.5 -177.5 {name=VEE dir=inout}
 T {VEE} -75 -186 0 0 0.2 0.2 {}
 L 4 -100 -160 -80 -160 {}
-B 5 -102.5 -162.5 -97.5 -157.5 {name=B1 dir=inout}
+B 5 -102.5 -162.5 -97.5 -157.5 {name=B1 dir=in}
 T {B1} -75 -166 0 0 0.2 0.2 {}
 L 4 -100 -140 -80 -140 {}
-B 5 -102.5 -142.5 -97.5 -137.5 {name=B0 dir=inout}
+B 5 -102.5 -142.5 -97.5 -137.5 {name=B0 dir=in}
 T {B0} -75 -146 0 0 0.2 0.2 {}
 L 4 80 -200 100 -200 {}
-B 5 97.5 -202.5 102.5 -197.5 {name=OUT dir=inout}
+B 5 97.5 -202.5 102.5 -197.5 {name=OUT dir=out}
 T {OUT} 75 -206 0 1 0.2 0.2 {}
 L 4 80 -180 100 -180 {}
-B 5 97.5 -182.5 102.5 -177.5 {name=IREF dir=inout}
+B 5 97.5 -182.5 102.5 -177.5 {name=IREF dir=in}
 T {IREF} 75 -186 0 1 0.2 0.2 {}
 L 4 80 -160 100 -160 {}
 B 5 97.5 -162.5 102.5 -157.5 {name=VR05 dir=inout}
