@@ -3,7 +3,7 @@
 import pytest
 
 import spice
-from quad import netcompare
+from quad import flatnet, netcompare
 
 FLAT = """.subckt CELL VCC VEE IN OUT
 XQ1 OUT IN E1 VEE npn13G2 Nx=5
@@ -94,3 +94,23 @@ def test_schematic_holds_the_circuit_it_replaced(cell):
 def test_empty_cell_is_no_comparison():
     with pytest.raises(netcompare.NetlistError, match="holds no device"):
         netcompare.flatten(".subckt CELL VCC VEE\n.ends\n", "CELL")
+
+
+def test_flat_netlist_expands_parts_and_keeps_library_cells():
+    text = HIERARCHICAL + """.subckt TOP VCC VEE A
+XC VCC VEE A Q CELL
+.ends
+"""
+    written = flatnet.flat(text, "TOP", keep=["CELL"], source="top.sch")
+    print(written)
+    lines = written.splitlines()
+    assert ".subckt TOP VCC VEE A" in lines
+    assert "XC VCC VEE A Q CELL" in lines
+    assert "XQA OUT IN EA VEE npn13G2 Nx=5" in lines
+    assert "XRB EB VEE VEE rppd w=1e-6 l=0.8e-6 m=1 b=0" in lines
+    assert netcompare.compare(netcompare.flatten(written, "CELL"), netcompare.flatten(FLAT, "CELL")) is None
+
+
+def test_flat_netlist_of_a_missing_file_fails(tmp_path):
+    assert flatnet.main([str(tmp_path / "missing.spice"), "CELL", str(tmp_path / "out.spice")]) == 1
+    assert not (tmp_path / "out.spice").exists()

@@ -108,3 +108,4 @@ CI runs .ci/run on a fresh clone. The script installs the apt and pip packages i
 - Sign-off takes every subcircuit that a deck instantiates as a cell of the library, so a deck cannot use the kit's pad netlist. enc_tran uses benches/pad_lumped.spice, which tests/test_pad_model.py compares with the kit's netlist. The loop, which sign-off runs as a command, includes the kit's netlist itself.
 - With KLU, ngspice's operating point of two QARRAY behind the kit's pads ends in NaN at tt, and the sparse solver needs over 8 minutes for it. The loop's supply-offset runs set gmin to 1e-13 and bring the offset in over the first nanosecond, which converges at tt and ss.
 - The kit's PCell library writes its preprocessed bondpad code to one fixed file in the temporary folder (bondpad_code_pre.py) and deletes it after loading. Two KLayout runs that start together can lose it ("No such file or directory"), which failed a fault build in CI. The Makefile gives every layout build its own TMPDIR.
+- xschem exits with status 10 and no message on the console when a cell schematic's pin directions (ipin, opin, iopin) differ from the directions in its symbol, or when an input net has no driver. `xschem -l FILE` writes the reason. The cell symbols give inputs dir=in and outputs dir=out to match their schematics.
