@@ -8,7 +8,7 @@ The loop is specified at 2.5 Gbaud (5 Gb/s a pin) at the typical and the slow co
 Cells
 -----
 
-The tables give each cell's levels, current, delay and highest rate at the typical and the slow corner, from the benches of the sign-off run in CI of commit ad0d4ae on 2026-12-20 (``bash .ci/run`` on a clean clone), written by ``make celltables``. The encoder's levels are measured at the pad, each with its own encoder, into an open line. The decoder reads the references of QREF, and its switching offset is the largest distance from a reference to the point where an output crosses 10 % or 90 % of its swing.
+The tables give each cell's levels, current, delay and highest rate at the typical and the slow corner, from the benches of the sign-off run in CI of commit ae57181 on 2026-12-20 (``bash .ci/run`` on a clean clone), written by ``make celltables``. The encoder's levels are measured at the pad, each with its own encoder, into an open line. The decoder reads the references of QREF, and its switching offset is the largest distance from a reference to the point where an output crosses 10 % or 90 % of its swing.
 
 .. include:: cells.rst
 
@@ -102,7 +102,7 @@ The target run and the supply-offset runs use the kit's pad netlist. The other r
 
 For the supply offset, two QARRAY copies form the link, and the transmitter's VCC moves 25 mV above and then below the receiver's. The receiving array's encoder is held at q = 0 and the transmitting array's decoder input at the level of q = 0.
 
-.. list-table:: Loop at 2.5 Gbaud, and its highest rate (loop, ``signoff run signoff/central.toml`` of 2026-12-20)
+.. list-table:: Loop at 2.5 Gbaud, and its highest rate (bench loop of the sign-off run in CI of commit ae57181 on 2026-12-20)
    :header-rows: 1
 
    * - Corner
@@ -131,7 +131,7 @@ The specification asks for no errors and an eye of at least 0.5 UI at 2.5 Gbaud,
 
 .. figure:: eye_tt.svg
 
-   The receiving pad at 2.5 Gbaud at tt, folded over two symbols, with the receiver's VR05, VR15 and VR25. Drawn by ``make eyes`` (quad/eye.py) from the loop's run at the target rate.
+   The receiving pad at 2.5 Gbaud at tt, folded over two symbols, with the receiver's VR05, VR15 and VR25. Drawn by ``make eyes`` (quad/eye.py) from the loop's run at the target rate in CI of commit ae57181.
 
 .. figure:: eye_ss.svg
 
@@ -149,7 +149,7 @@ Eight links share one QREF in a row of 17 columns: QREF at one end, then each li
 
 The bench group (benches/group.sp, written by ``make group`` from the built layouts) gives each 80 um column the resistance of its labelled rails: VCC on TopMetal2 over TopMetal1 (40 um in all, 17.2 mOhm a column) and VEE on TopMetal1 (26 um, 64.6 mOhm a column), with the kit's tech LEF sheet resistance. Each QTAP adds its strap from the ring to the core edge (62.5 um of 13 um TopMetal2, 69.7 mOhm). Each encoder drives its pad, each link's decoder reads that pad, and all eight encoders step through q = 0 to 3 together. The margin is the distance from each level to the reference on either side of it, negative when a level crosses one.
 
-.. list-table:: Group of eight links on the row's rails (group, ``signoff sim signoff/central.toml group`` of 2026-12-20)
+.. list-table:: Group of eight links on the row's rails (bench group of the sign-off run in CI of commit ae57181 on 2026-12-20)
    :header-rows: 1
 
    * - Corner
@@ -159,7 +159,7 @@ The bench group (benches/group.sp, written by ``make group`` from the built layo
      - Drop in a QTAP's strap
      - Limit on the margin
    * - tt
-     - 92.8 mV
+     - 92.8 mV (link 4, q = 2)
      - 5.1 mV
      - 5.8 mV
      - 4.7 mV
@@ -239,7 +239,7 @@ Sign-off does not check current density, so ``make current-density`` (quad/curre
      - 11.9
      - the VEE via stack of the comparator tails (4.8 mA through single cuts) and the 0.3 um VCC and VEE routes
 
-QENC2 and QDEC2 do not meet the limits yet. Their routes were drawn at the router's 0.3 um with single cuts, and the nets that carry milliamps need wide wires and via arrays. This miss is listed in signoff/pending. The rppd bodies pass, RPD at 0.74 and RFC at 0.70, and so does QTERM's resistor.
+QENC2 and QDEC2 do not meet the limits yet. Their routes were drawn at the router's 0.3 um with single cuts, and the nets that carry milliamps need wide wires and via arrays. This miss is listed in signoff/pending. A trial layout routed every supply terminal and every net over 1 mA as separate strands with via rows, which brought QDEC2 to 0.34 and QENC2 to 1.005. Its wiring capacitance closed the loop's eye at ss at 2.5 Gbaud, to 0.06 UI with QENC2's strands and to 0.38 UI with QDEC2's, against 0.56 UI without them and the 0.5 UI that the loop needs (loop target runs at ss of 2026-12-20 on each layout), so the cells keep their narrow routes until they have more speed margin. The rppd bodies pass, RPD at 0.74 and RFC at 0.70, and so does QTERM's resistor.
 
 Against the kit's pads
 ----------------------

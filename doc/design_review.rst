@@ -81,7 +81,7 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - minor
      - The receiver's VEE-side termination resistor and its contacts carried more than rppd's 1.2 mA/um and 0.3 mA a contact.
      - The parallel termination is gone (R1). Sign-off does not check current density, so the project's own check covers the follower, its pull-down, QTERM and the rails.
-     - quad/current_density.py, run by make check, with its tests in tests/test_current_density.py (a hand calculation of a straight wire among them). QTERM passes at 0.03 of its limits. QENC2 (6.2) and QDEC2 (11.9) fail on the router's narrow supply routes and single-cut via stacks, a miss listed in signoff/pending.
+     - quad/current_density.py, run by make check, with its tests in tests/test_current_density.py (a hand calculation of a straight wire among them). QTERM passes at 0.03 of its limits. QENC2 (6.2) and QDEC2 (11.9) fail on the router's narrow supply routes and single-cut via stacks, a miss listed in signoff/pending. Routing those nets as separate strands passed QDEC2 and nearly QENC2, but closed the loop's eye at ss, so it was not adopted.
    * - R15. Device window at the extremes the kit's corners miss
      - serious
      - At 3.6 V and 125 °C the bias servo's helper QVH reached Vce 1.72 V and QREF's QSA went 0.56 V into saturation; at 3.0 V and -40 °C QDEC2's VR25 tail source saturated at Vcb -0.75 V and QREF's VR25 stage-1 source at -0.51 V. QENC2's input buffers and their sources, its weighted-switch sources and QREF's buffer tails also crossed a limit at one of the two corners. tt, ss and ff all passed.
