@@ -36,7 +36,7 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - serious
      - At the top of the supply range the simple current source under the weighted switches went over the 1.5 V Vce limit, and no corner looked at high VCC.
      - The weighted switches and the VR25 comparator use split tails. The ff corner binds the device limits, and 3.6 V at 125 °C is later work.
-     - the headroom bench at the ff corner (3.6 V, -40 C) for QREF, QENC2 in all four input states (whose weighted switches stand on cascodes QK1 and QK0) and the QTERM follower fixture; QDEC2's comparators stand on resistor tails, because at 3.0 V and -40 C no source fits under them (see R16); the hot and cold corners of the device-window issue bind every cell and are listed in signoff/pending until it is taken.
+     - the headroom bench at the ff corner (3.6 V, -40 C) for QREF, QENC2 in all four input states (whose weighted switches XW1 and XW0 stand on their cascodes QK) and the QTERM follower fixture; QDEC2's comparators stand on resistor tails, because at 3.0 V and -40 C no source fits under them (see R16); the hot and cold corners of the device-window issue bind every cell and are listed in signoff/pending until it is taken.
    * - R6. Rail drop across a group of eight links
      - serious
      - A narrow rail fed at the centre left the farthest cell well off QREF. A shared tail bias also made that cell's tails weak, which shrank its step and its margins.
@@ -81,7 +81,7 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - minor
      - The receiver's VEE-side termination resistor and its contacts carried more than rppd's 1.2 mA/um and 0.3 mA a contact.
      - The parallel termination is gone (R1). Sign-off does not check current density, so the project's own check covers the follower, its pull-down, QTERM and the rails.
-     - quad/current_density.py, run by make check, with its tests in tests/test_current_density.py (a hand calculation of a straight wire among them). QTERM passes at 0.03 of its limits. QENC2 (6.2) and QDEC2 (11.9) fail on the router's narrow supply routes and single-cut via stacks, a miss listed in signoff/pending.
+     - quad/current_density.py, run by make check, with its tests in tests/test_current_density.py (a hand calculation of a straight wire among them). QTERM passes at 0.03 of its limits. QENC2 (6.2) and QDEC2 (11.9) fail on the router's narrow supply routes and single-cut via stacks, a miss listed in signoff/pending. Routing those nets as separate strands passed QDEC2 and nearly QENC2, but closed the loop's eye at ss, so it was not adopted.
    * - R15. Device window at the extremes the kit's corners miss
      - serious
      - At 3.6 V and 125 °C the bias servo's helper QVH reached Vce 1.72 V and QREF's QSA went 0.56 V into saturation; at 3.0 V and -40 °C QDEC2's VR25 tail source saturated at Vcb -0.75 V and QREF's VR25 stage-1 source at -0.51 V. QENC2's input buffers and their sources, its weighted-switch sources and QREF's buffer tails also crossed a limit at one of the two corners. tt, ss and ff all passed.
@@ -106,7 +106,7 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
 Cases from the second review
 ----------------------------
 
-These cases were found by reading the fixed plan and the specification against each other. Cases 3 and 4 were checked with the shortest run that shows them and case 5 with a hand calculation, and each held. None of them is closed yet.
+These cases were found by reading the fixed plan and the specification against each other. Cases 3 and 4 were checked with the shortest run that shows them and case 5 with a hand calculation, and each held. Case 5 is closed by the group bench.
 
 .. list-table::
    :header-rows: 1
@@ -128,8 +128,8 @@ These cases were found by reading the fixed plan and the specification against e
      - still open, listed
      - QTERM's resistance is fixed by the 50 Ohm match at about 41 Ohm, so the limit belongs in QENC2's follower. QENC2 has a limit transistor (QLIM) that pulls the summing node down once the follower current drops FC a VBE under its base. tests/test_short_circuit.py shorts the pad to VEE at ff with the extracted QENC2: 43.2 mA flows into the short, 3.09 mA an emitter against 3 mA, because QLIM saturates and the collector resistor cannot grow without breaking the follower's Vcb. The test stays in as an expected failure.
    * - 5\. A single QTAP cannot feed a full group within the 10 mV VCC drop.
-     - holds, listed
-     - The row carries VCC on TopMetal2 over TopMetal1 in two bands (17 to 29 um and 71 to 99 um from the pad edge, 40 um in all) and VEE in two TopMetal1 bands. With the sheet resistance of the kit's tech LEF (0.0145 Ohm for TopMetal2, 0.021 Ohm for TopMetal1), a hand calculation gives about 22 mV over a full group of 1360 um and 150 mA fed from one end, and about 5.5 mV with a QTAP at each end. The group bench, with the rail resistance read from the built layouts and the cells' own currents (about 136 mA), measures 19.7 mV at tt and 16.3 mV at ss from one end. Its margin still passes (80.7 mV at tt, 75.9 mV at ss, against 70 mV), so the case stays listed in signoff/pending as a miss of the plan's 10 mV rather than of a limit.
+     - closed
+     - The case held: from one QTAP at the QREF end, the group bench (rail resistance read from the built layouts, the cells' own currents of about 136 mA) measured 19.7 mV at tt and 16.3 mV at ss (``signoff sim`` at commit 7a5295c), against a hand calculation of about 22 mV. The group is now fed from a QTAP at each end, with each QTAP's strap resistance read from its layout, and VEE is tied to the core grid at both ends and at the middle of the row. The group bench then gives a VCC drop of 5.1 mV and a VEE rise of 5.8 mV at tt, 4.2 mV and 4.8 mV at ss. The datasheet states the feed as a placement rule.
 
 Row heights
 -----------
