@@ -16,6 +16,8 @@ ROWLAYOUTS := $(ROWCELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 ROWLEFS := $(ROWCELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+# The loop at the device-limit corners drives its bits through the extracted ECL buffer
+DRIVERS := build/extracted/jq_eclbuf_1.spice
 LAYOUT_LIB := quad/layout.py quad/kitlef.py quad/autolayout.py quad/router.py quad/array.py
 ROW_LIB := quad/rowcell.py quad/rowplan.py
 
@@ -30,7 +32,7 @@ layouts: $(LAYOUTS) $(ROWLAYOUTS)
 row-layouts: $(ROWLAYOUTS)
 lefs: $(LEFS) $(ROWLEFS)
 row-lefs: $(ROWLEFS)
-extracted: $(EXTRACTED)
+extracted: $(EXTRACTED) $(DRIVERS)
 
 # Netlist with the kit's xschemrc, then expand the parts. xschem quits without a netlist when HOME
 # has no .xschem folder, and names a missing symbol only inside the netlist.
@@ -78,8 +80,11 @@ build/lef/jq_eclor2_1.lef: LEF_OPTIONS := $(ROW_LEF) --ports "A B X Y VR05 VCC V
 $(EXTRACTED) &: $(NETLISTS) $(LAYOUTS) signoff/central.toml
 	$(SIGNOFF) extract signoff/central.toml $(CELLS)
 
+$(DRIVERS): build/netlist/jq_eclbuf_1.spice build/gds/jq_eclbuf_1.gds signoff/rowcells.toml
+	$(SIGNOFF) extract signoff/rowcells.toml jq_eclbuf_1
+
 # Bench tables at every corner, left in spec/table.md and spec/values.csv
-tables: $(NETLISTS) $(LAYOUTS) $(LEFS)
+tables: $(NETLISTS) $(LAYOUTS) $(LEFS) $(DRIVERS)
 	$(SIGNOFF) run signoff/central.toml --only spec
 
 update-lef: $(LEFS) $(ROWLEFS)
@@ -148,7 +153,7 @@ eyes:
 test: $(NETLISTS) $(ROWNETLISTS) $(LAYOUTS) $(ROWLAYOUTS) $(LEFS) $(ROWLEFS) $(EXTRACTED)
 	$(PYTHON) -m pytest tests -q
 
-signoff: $(NETLISTS) $(LAYOUTS) $(LEFS)
+signoff: $(NETLISTS) $(LAYOUTS) $(LEFS) $(DRIVERS)
 	$(SIGNOFF) run signoff/central.toml
 
 row-signoff: $(ROWNETLISTS) $(ROWLAYOUTS) $(ROWLEFS)
@@ -166,7 +171,7 @@ current-density: $(LAYOUTS) $(EXTRACTED)
 # pytest and the current-density check run beside sign-off, so that no core waits on another.
 # Both configurations run whole, the central cells first as the plan orders them, and either failing fails the check.
 TEST_LOG := build/pytest.log
-check: $(NETLISTS) $(ROWNETLISTS) $(LAYOUTS) $(ROWLAYOUTS) $(LEFS) $(ROWLEFS) $(EXTRACTED)
+check: $(NETLISTS) $(ROWNETLISTS) $(LAYOUTS) $(ROWLAYOUTS) $(LEFS) $(ROWLEFS) $(EXTRACTED) $(DRIVERS)
 	@rm -f $(TEST_LOG).status $(DENSITY_REPORT).status; \
 	{ $(PYTHON) -m pytest tests -q > $(TEST_LOG) 2>&1; echo $$? > $(TEST_LOG).status; } & \
 	{ $(PYTHON) -m quad.current_density > $(DENSITY_REPORT) 2>&1; echo $$? > $(DENSITY_REPORT).status; } & \

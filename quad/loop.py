@@ -20,6 +20,7 @@ HALF_SWING_V = 0.1
 # Five time steps a symbol gave the eyes of ten at tt 4 Gbaud and at ss 2.5 and 3.2 Gbaud in trial runs
 STEPS_A_SYMBOL = 5
 SMALL_GMIN = 1e-13
+DRIVER_OHM = 50.0
 VDD_CORE = 1.2
 LINES = 16
 ARRAY_PORTS = "VCC VEE B1IN B0IN PADOUT PADIN B1OUT B0OUT VR05 VR15 VR25".split() + [f"IREF{k}" for k in range(LINES)]
@@ -49,20 +50,28 @@ def array(name, supply, nets, taken=TAKEN):
     return lines, own
 
 
-def stimulus(name, reference, symbols, rate_gbaud, b1, b0):
-    """b1 and b0 half a swing either side of a VR05 line, as PWL patterns added to it."""
+def stimulus(name, reference, symbols, rate_gbaud, b1, b0, supply=None):
+    """b1 and b0 half a swing either side of a VR05 line, as PWL patterns added to it.
+
+    With a supply, each pattern drives a jq_eclbuf_1 on that VCC and the reference through
+    DRIVER_OHM, and the buffer's output drives the bit."""
     lines = []
     for bit, node, values in (("1", b1, [pair[0] for pair in symbols]), ("0", b0, [pair[1] for pair in symbols])):
         pattern = prbs.pwl(values, rate_gbaud, HALF_SWING_V, -HALF_SWING_V, START_NS)
+        source = f"DRV{name}{bit}" if supply else node
         lines += [f"VPAT{name}{bit} PAT{name}{bit} 0 PWL({pattern})",
-                  f"B{name}{bit} {node} 0 V = V({reference}) + V(PAT{name}{bit})"]
+                  f"B{name}{bit} {source} 0 V = V({reference}) + V(PAT{name}{bit})"]
+        if supply:
+            lines += [f"RDRV{name}{bit} {source} A{name}{bit} {DRIVER_OHM:g}",
+                      f"XDRV{name}{bit} A{name}{bit} {node} {reference} {supply} 0 VDD 0 jq_eclbuf_1"]
     return lines
 
 
-def deck(header, netlist, rate_gbaud, offset_mv=0.0, lumped=False):
+def deck(header, netlist, rate_gbaud, offset_mv=0.0, lumped=False, drivers=None):
     """The loop at one rate: one array looping back on itself, or two when the supplies differ.
 
-    With lumped, the channel carries the lumped pad model in place of the kit's pad netlist."""
+    With lumped, the channel carries the lumped pad model in place of the kit's pad netlist.
+    With drivers, the path of a jq_eclbuf_1 netlist, that cell drives B1IN and B0IN."""
     symbols = prbs.symbols(SYMBOLS)
     symbol_ns = 1.0 / rate_gbaud
     stop_ns = START_NS + (SYMBOLS + loopcheck.MAX_LATENCY + 1) * symbol_ns
@@ -71,6 +80,8 @@ def deck(header, netlist, rate_gbaud, offset_mv=0.0, lumped=False):
              ".include $ROOT/benches/pad_lumped.spice", ".include $ROOT/benches/channel.spice",
              ".include $ROOT/benches/iref_load.spice",
              "VCC VCC 0 {vdd}", f"VDD VDD 0 {VDD_CORE:g}"]
+    if drivers:
+        lines.insert(2, f".include {Path(drivers).resolve()}")
     if offset_mv:
         # Bring the offset in over the first nanosecond, so both offsets start from the operating point
         # of equal supplies: with KLU, that of tt at -25 mV does not converge. No symbol is read before 5 ns.
@@ -78,7 +89,8 @@ def deck(header, netlist, rate_gbaud, offset_mv=0.0, lumped=False):
         transmit, own_tx = array("TX", "VCCTX", {"PADOUT": "PADOUT", "PADIN": "TX_PADIN"})
         receive, own_rx = array("RX", "VCC", {"PADIN": "PADIN", "PADOUT": "RX_PADOUT"})
         lines += transmit + receive
-        lines += stimulus("TX", own_tx["VR05"], symbols, rate_gbaud, own_tx["B1IN"], own_tx["B0IN"])
+        lines += stimulus("TX", own_tx["VR05"], symbols, rate_gbaud, own_tx["B1IN"], own_tx["B0IN"],
+                          "VCCTX" if drivers else None)
         # Hold the unused halves: the receiver's encoder at q = 0, the transmitter's decoder input on q = 0's level
         lines += [f"VHOLD1 {own_rx['B1IN']} {own_rx['VR05']} {-HALF_SWING_V:g}",
                   f"VHOLD0 {own_rx['B0IN']} {own_rx['VR05']} {-HALF_SWING_V:g}",
@@ -88,7 +100,8 @@ def deck(header, netlist, rate_gbaud, offset_mv=0.0, lumped=False):
     else:
         single, own = array("LOOP", "VCC", {"PADOUT": "PADOUT", "PADIN": "PADIN"})
         lines += single
-        lines += stimulus("LOOP", own["VR05"], symbols, rate_gbaud, own["B1IN"], own["B0IN"])
+        lines += stimulus("LOOP", own["VR05"], symbols, rate_gbaud, own["B1IN"], own["B0IN"],
+                          "VCC" if drivers else None)
         lines.append(f"XCHANNEL PADOUT PADIN VCC VCC VDD {'channel_lumped' if lumped else 'channel'}")
         observe = own
     lines += [f"CB1 {observe['B1OUT']} 0 10f", f"CB0 {observe['B0OUT']} 0 10f", ".control", "option klu"]
@@ -131,15 +144,19 @@ def judge(folder, rate_gbaud, bench="loop"):
     return result
 
 
-def run(folder, header, netlist, rate_gbaud, offset_mv=0.0, lumped=False):
-    simulate(folder, deck(header, netlist, rate_gbaud, offset_mv, lumped))
+def run(folder, header, netlist, rate_gbaud, offset_mv=0.0, lumped=False, drivers=None):
+    simulate(folder, deck(header, netlist, rate_gbaud, offset_mv, lumped, drivers))
     return judge(folder, rate_gbaud)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m quad.loop",
                                      description="PRBS7 loop through QARRAY and the channel, for sign-off's loop bench.")
-    parser.parse_args(argv)
+    parser.add_argument("--target-only", action="store_true",
+                        help="run the target rate alone, without the supply offsets and the ladder")
+    parser.add_argument("--drivers", metavar="NETLIST",
+                        help="drive B1IN and B0IN through jq_eclbuf_1 cells from this netlist")
+    options = parser.parse_args(argv)
     try:
         header = os.environ.get("SIGNOFF_HEADER")
         netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -148,9 +165,15 @@ def main(argv=None):
             raise LoopError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set by sign-off")
 
         # The target rate first: a loop that fails there gives no offset or ladder figures
-        target = run(folder / "target", header, netlist, TARGET_GBAUD)
+        if options.drivers:
+            drivers = Path(options.drivers)
+            if not drivers.is_file() or not re.search(r"(?im)^\.subckt\s+jq_eclbuf_1\s", drivers.read_text()):
+                raise LoopError(f"{drivers} holds no jq_eclbuf_1 for the drivers; run make {drivers}")
+        target = run(folder / "target", header, netlist, TARGET_GBAUD, drivers=options.drivers)
         print(f"errors_at_target = {target.errors}")
         print(f"eye_ui_at_target = {target.eye_ui:.4f}")
+        if options.target_only:
+            return 0
         if not target.passed:
             print(f"loop: the loop fails at {TARGET_GBAUD:g} Gbaud, so the supply offsets and the ladder are not run "
                   f"and errors_supply_offset and rate_max_gbaud have no value")
@@ -160,7 +183,7 @@ def main(argv=None):
         offset_errors = 0
         for offset in (SUPPLY_OFFSET_MV, -SUPPLY_OFFSET_MV):
             name = f"offset_{'up' if offset > 0 else 'down'}"
-            offset_errors += run(folder / name, header, netlist, TARGET_GBAUD, offset).errors
+            offset_errors += run(folder / name, header, netlist, TARGET_GBAUD, offset, drivers=options.drivers).errors
         print(f"errors_supply_offset = {offset_errors}")
 
         # Climb the ladder on the lumped pads; the target run stands for its own rung
@@ -168,7 +191,8 @@ def main(argv=None):
             if rate == TARGET_GBAUD:
                 print(f"loop: {rate:g} Gbaud is the target run")
                 return target.passed
-            return run(folder / f"rate_{rate:g}".replace(".", "p"), header, netlist, rate, lumped=True).passed
+            return run(folder / f"rate_{rate:g}".replace(".", "p"), header, netlist, rate, lumped=True,
+                       drivers=options.drivers).passed
 
         highest, runs = rates.search(passes)
     except (LoopError, channel.ChannelError, WaveError, loopcheck.LoopError, rates.RateError) as error:

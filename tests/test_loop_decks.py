@@ -30,6 +30,38 @@ def test_offset_takes_two_arrays(offset):
     assert "v(RX_B1OUT) v(RX_B0OUT) v(RX_VR05)" in text
 
 
+def test_drivers_take_the_bits_through_buffers(tmp_path):
+    drivers = tmp_path / "jq_eclbuf_1.spice"
+    text = loop.deck("header.spice", "QARRAY.spice", 2.5, drivers=drivers)
+    assert f".include {drivers.resolve()}" in text
+    assert "BLOOP1 DRVLOOP1 0 V = V(LOOP_VR05) + V(PATLOOP1)" in text
+    assert "RDRVLOOP1 DRVLOOP1 ALOOP1 50" in text
+    assert "XDRVLOOP1 ALOOP1 LOOP_B1IN LOOP_VR05 VCC 0 VDD 0 jq_eclbuf_1" in text
+    assert "XDRVLOOP0 ALOOP0 LOOP_B0IN LOOP_VR05 VCC 0 VDD 0 jq_eclbuf_1" in text
+    assert "jq_eclbuf_1" not in loop.deck("header.spice", "QARRAY.spice", 2.5)
+
+
+def test_offset_drivers_sit_on_the_transmitter_supply(tmp_path):
+    text = loop.deck("header.spice", "QARRAY.spice", 2.5, 25.0, drivers=tmp_path / "jq_eclbuf_1.spice")
+    assert "XDRVTX1 ATX1 TX_B1IN TX_VR05 VCCTX 0 VDD 0 jq_eclbuf_1" in text
+    assert "VHOLD1 RX_B1IN RX_VR05 -0.1" in text
+
+
+@pytest.mark.parametrize("content", [None, "* no cell here\n.subckt jq_eclor2_1 A B X Y VR05 VCC VEE VDD VSS\n.ends\n"])
+def test_drivers_without_the_buffer_fail(tmp_path, content):
+    drivers = tmp_path / "jq_eclbuf_1.spice"
+    if content is not None:
+        drivers.write_text(content)
+    environment = dict(os.environ, SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="QARRAY.spice",
+                       SIGNOFF_DIR=str(tmp_path / "run"))
+    done = subprocess.run([sys.executable, "-m", "quad.loop", "--target-only", "--drivers", str(drivers)],
+                          capture_output=True, text=True, cwd=spice.ROOT, env=environment)
+    print(done.stderr)
+    assert done.returncode == 1
+    assert "holds no jq_eclbuf_1" in done.stderr
+    assert not (tmp_path / "run").exists()
+
+
 def test_wrong_kit_root_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(loop.LoopError, match="no kit pad netlist"):
