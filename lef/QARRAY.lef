@@ -255,15 +255,15 @@ MACRO QARRAY
       RECT 80.000 52.000 112.000 60.000 ;
       RECT 80.000 60.000 116.000 64.000 ;
       RECT 80.000 88.000 156.000 92.000 ;
-      RECT 80.000 100.000 100.000 104.000 ;
-      RECT 80.000 104.000 104.000 112.000 ;
+      RECT 80.000 100.000 100.000 112.000 ;
       RECT 84.000 68.000 100.000 76.000 ;
       RECT 88.000 4.000 92.000 8.000 ;
       RECT 100.000 32.000 120.000 36.000 ;
       RECT 100.000 36.000 116.000 40.000 ;
-      RECT 100.000 96.000 108.000 104.000 ;
+      RECT 100.000 96.000 104.000 112.000 ;
       RECT 104.000 40.000 116.000 44.000 ;
       RECT 104.000 68.000 144.000 76.000 ;
+      RECT 104.000 96.000 108.000 108.000 ;
       RECT 108.000 12.000 128.000 20.000 ;
       RECT 112.000 76.000 160.000 80.000 ;
       RECT 112.000 80.000 144.000 88.000 ;
@@ -317,9 +317,10 @@ MACRO QARRAY
       RECT 36.000 60.000 156.000 68.000 ;
       RECT 36.000 72.000 72.000 80.000 ;
       RECT 56.000 84.000 112.000 88.000 ;
-      RECT 72.000 8.000 80.000 52.000 ;
+      RECT 72.000 8.000 80.000 44.000 ;
+      RECT 72.000 44.000 84.000 52.000 ;
       RECT 76.000 72.000 92.000 76.000 ;
-      RECT 76.000 76.000 160.000 80.000 ;
+      RECT 76.000 76.000 176.000 80.000 ;
       RECT 80.000 88.000 112.000 92.000 ;
       RECT 80.000 92.000 88.000 100.000 ;
       RECT 80.000 100.000 96.000 104.000 ;
@@ -364,16 +365,17 @@ MACRO QARRAY
       RECT 160.000 36.000 172.000 40.000 ;
       RECT 160.000 40.000 224.000 44.000 ;
       RECT 160.000 44.000 168.000 48.000 ;
-      RECT 160.000 48.000 224.000 52.000 ;
+      RECT 160.000 48.000 220.000 52.000 ;
       RECT 160.000 56.000 220.000 64.000 ;
       RECT 160.000 64.000 228.000 72.000 ;
-      RECT 160.000 72.000 180.000 80.000 ;
+      RECT 160.000 72.000 172.000 76.000 ;
       RECT 160.000 80.000 212.000 84.000 ;
       RECT 160.000 84.000 204.000 88.000 ;
       RECT 164.000 0.000 172.000 4.000 ;
       RECT 164.000 8.000 192.000 12.000 ;
       RECT 168.000 88.000 172.000 96.000 ;
       RECT 176.000 0.000 180.000 4.000 ;
+      RECT 176.000 72.000 180.000 80.000 ;
       RECT 184.000 0.000 186.105 4.000 ;
       RECT 184.000 44.000 224.000 48.000 ;
       RECT 184.000 72.000 204.000 80.000 ;
@@ -381,28 +383,28 @@ MACRO QARRAY
       RECT 184.000 99.210 184.210 100.000 ;
       RECT 184.590 88.000 188.000 100.000 ;
       RECT 186.105 1.200 192.000 4.000 ;
-      RECT 196.000 8.000 236.000 28.000 ;
+      RECT 196.000 8.000 224.000 28.000 ;
       RECT 196.000 36.000 208.000 40.000 ;
       RECT 200.000 1.200 204.000 4.000 ;
       RECT 208.000 1.200 210.875 4.000 ;
       RECT 208.000 84.000 212.000 96.000 ;
       RECT 210.875 0.000 212.000 4.000 ;
-      RECT 212.000 32.000 224.000 40.000 ;
+      RECT 212.000 32.000 240.000 40.000 ;
       RECT 212.000 72.000 216.000 84.000 ;
       RECT 216.000 72.000 216.390 99.210 ;
       RECT 216.000 99.210 216.010 100.000 ;
       RECT 216.390 72.000 220.000 100.000 ;
       RECT 220.000 0.000 224.000 4.000 ;
-      RECT 224.000 28.000 228.000 40.000 ;
+      RECT 224.000 8.000 236.000 32.000 ;
       RECT 228.000 0.000 232.000 8.000 ;
-      RECT 228.000 28.000 240.000 52.000 ;
-      RECT 228.000 52.000 232.000 76.000 ;
-      RECT 232.000 52.000 236.000 96.000 ;
-      RECT 236.000 4.000 240.000 28.000 ;
+      RECT 228.000 40.000 232.000 76.000 ;
+      RECT 232.000 40.000 236.000 96.000 ;
+      RECT 236.000 4.000 240.000 32.000 ;
+      RECT 236.000 40.000 240.000 72.000 ;
     LAYER Metal3 ;
       RECT 0.000 24.000 76.000 28.000 ;
       RECT 0.000 28.000 80.000 36.000 ;
-      RECT 0.000 44.000 80.000 48.000 ;
+      RECT 0.000 44.000 88.000 48.000 ;
       RECT 0.000 56.000 80.000 60.000 ;
       RECT 0.000 68.000 80.000 72.000 ;
       RECT 0.000 80.000 72.000 84.000 ;
@@ -429,18 +431,18 @@ MACRO QARRAY
       RECT 48.000 76.000 68.000 80.000 ;
       RECT 60.000 0.000 72.000 8.000 ;
       RECT 68.000 60.000 72.000 64.000 ;
-      RECT 68.000 64.000 124.000 68.000 ;
-      RECT 80.000 88.000 84.000 92.000 ;
-      RECT 84.000 60.000 152.000 64.000 ;
+      RECT 68.000 64.000 84.000 68.000 ;
+      RECT 80.000 88.000 156.000 92.000 ;
+      RECT 84.000 60.000 152.000 68.000 ;
       RECT 84.000 68.000 156.000 72.000 ;
       RECT 84.000 72.000 88.000 76.000 ;
       RECT 84.000 76.000 132.000 80.000 ;
-      RECT 84.000 84.000 156.000 92.000 ;
-      RECT 84.000 92.000 136.000 96.000 ;
+      RECT 84.000 84.000 156.000 88.000 ;
       RECT 84.000 100.000 148.000 104.000 ;
       RECT 84.000 104.000 124.000 108.000 ;
       RECT 88.000 4.000 92.000 8.000 ;
       RECT 88.000 52.000 232.000 56.000 ;
+      RECT 92.000 92.000 136.000 96.000 ;
       RECT 100.000 32.000 152.000 36.000 ;
       RECT 100.000 36.000 136.000 40.000 ;
       RECT 100.000 56.000 148.000 60.000 ;
@@ -458,35 +460,33 @@ MACRO QARRAY
       RECT 140.000 96.000 144.000 100.000 ;
       RECT 148.000 96.000 152.000 100.000 ;
       RECT 156.000 44.000 224.000 48.000 ;
-      RECT 156.000 48.000 216.000 52.000 ;
+      RECT 156.000 48.000 232.000 52.000 ;
       RECT 156.000 56.000 160.000 60.000 ;
       RECT 160.000 12.000 224.000 16.000 ;
-      RECT 160.000 28.000 212.000 36.000 ;
+      RECT 160.000 28.000 232.000 32.000 ;
+      RECT 160.000 32.000 240.000 36.000 ;
       RECT 164.000 4.000 228.000 12.000 ;
       RECT 164.000 20.000 184.000 24.000 ;
       RECT 164.000 24.000 176.000 28.000 ;
       RECT 164.000 36.000 172.000 40.000 ;
-      RECT 164.000 40.000 236.000 44.000 ;
+      RECT 164.000 40.000 212.000 44.000 ;
       RECT 164.000 56.000 224.000 60.000 ;
-      RECT 164.000 64.000 232.000 68.000 ;
+      RECT 164.000 64.000 220.000 68.000 ;
       RECT 164.000 80.000 216.000 84.000 ;
       RECT 168.000 16.000 228.000 20.000 ;
-      RECT 168.000 60.000 172.000 64.000 ;
-      RECT 168.000 68.000 232.000 72.000 ;
+      RECT 168.000 60.000 232.000 64.000 ;
+      RECT 168.000 68.000 236.000 72.000 ;
       RECT 168.000 92.000 172.000 96.000 ;
+      RECT 172.000 76.000 196.000 80.000 ;
       RECT 176.000 0.000 212.000 4.000 ;
-      RECT 176.000 76.000 192.000 80.000 ;
-      RECT 184.000 60.000 212.000 64.000 ;
       RECT 196.000 20.000 228.000 28.000 ;
       RECT 196.000 36.000 208.000 40.000 ;
       RECT 208.000 92.000 212.000 96.000 ;
-      RECT 212.000 28.000 232.000 32.000 ;
-      RECT 212.000 32.000 236.000 40.000 ;
-      RECT 216.000 60.000 220.000 64.000 ;
+      RECT 212.000 36.000 236.000 44.000 ;
       RECT 228.000 4.000 240.000 8.000 ;
       RECT 228.000 8.000 232.000 20.000 ;
       RECT 228.000 92.000 236.000 96.000 ;
-      RECT 232.000 52.000 236.000 60.000 ;
+      RECT 232.000 52.000 236.000 64.000 ;
       RECT 236.000 44.000 240.000 68.000 ;
     LAYER Metal4 ;
       RECT 0.000 48.000 240.000 48.250 ;
@@ -533,18 +533,18 @@ MACRO QARRAY
       RECT 60.000 68.000 64.000 72.000 ;
       RECT 68.000 68.000 80.000 72.000 ;
       RECT 72.000 72.000 80.000 88.000 ;
+      RECT 80.000 44.000 88.000 48.000 ;
       RECT 84.000 68.000 116.000 92.000 ;
-      RECT 84.000 92.000 88.000 96.000 ;
       RECT 88.000 4.000 92.000 8.000 ;
       RECT 88.000 96.000 104.000 104.000 ;
       RECT 88.000 104.000 92.000 108.000 ;
+      RECT 92.000 40.000 96.000 48.000 ;
       RECT 92.000 92.000 108.000 96.000 ;
       RECT 96.000 104.000 100.000 108.000 ;
       RECT 104.000 40.000 116.000 44.000 ;
       RECT 104.000 96.000 108.000 108.000 ;
       RECT 116.000 44.000 120.000 48.000 ;
-      RECT 116.000 68.000 120.000 104.000 ;
-      RECT 120.000 68.000 124.000 108.000 ;
+      RECT 116.000 68.000 124.000 108.000 ;
       RECT 128.000 76.000 132.000 96.000 ;
       RECT 132.000 36.000 136.000 48.000 ;
       RECT 132.000 68.000 136.000 92.000 ;
@@ -557,8 +557,8 @@ MACRO QARRAY
       RECT 168.000 44.000 192.000 48.000 ;
       RECT 168.000 92.000 172.000 96.000 ;
       RECT 176.000 0.000 180.000 8.000 ;
-      RECT 180.000 68.000 188.000 84.000 ;
       RECT 184.000 0.000 188.000 12.000 ;
+      RECT 184.000 68.000 192.000 84.000 ;
       RECT 192.000 4.000 196.000 44.000 ;
       RECT 196.000 8.000 204.000 40.000 ;
       RECT 196.000 40.000 208.000 48.000 ;
@@ -587,12 +587,14 @@ MACRO QARRAY
       RECT 56.000 24.000 64.000 32.000 ;
       RECT 72.000 0.000 80.000 44.000 ;
       RECT 76.000 84.000 80.000 88.000 ;
+      RECT 80.000 44.000 156.000 52.000 ;
+      RECT 84.000 52.000 104.000 68.000 ;
       RECT 84.000 96.000 92.000 100.000 ;
       RECT 88.000 4.000 92.000 8.000 ;
+      RECT 92.000 40.000 96.000 44.000 ;
       RECT 92.000 88.000 96.000 92.000 ;
       RECT 100.000 96.000 104.000 100.000 ;
       RECT 104.000 40.000 120.000 44.000 ;
-      RECT 104.000 44.000 156.000 52.000 ;
       RECT 104.000 52.000 116.000 76.000 ;
       RECT 120.000 52.000 156.000 72.000 ;
       RECT 136.000 40.000 152.000 44.000 ;
@@ -600,12 +602,11 @@ MACRO QARRAY
       RECT 148.000 96.000 152.000 100.000 ;
       RECT 160.000 16.000 192.000 28.000 ;
       RECT 160.000 68.000 240.000 96.000 ;
-      RECT 164.000 40.000 172.000 48.000 ;
+      RECT 164.000 40.000 172.000 44.000 ;
+      RECT 168.000 44.000 188.000 64.000 ;
       RECT 168.000 96.000 172.000 100.000 ;
-      RECT 180.000 40.000 184.000 44.000 ;
-      RECT 180.000 44.000 224.000 48.000 ;
-      RECT 184.000 48.000 224.000 52.000 ;
-      RECT 188.000 52.000 224.000 68.000 ;
+      RECT 176.000 40.000 180.000 44.000 ;
+      RECT 188.000 44.000 224.000 68.000 ;
       RECT 192.000 20.000 196.000 24.000 ;
       RECT 200.000 16.000 204.000 20.000 ;
       RECT 200.000 40.000 208.000 44.000 ;
@@ -623,9 +624,12 @@ MACRO QARRAY
       RECT 12.000 52.000 28.000 64.000 ;
       RECT 32.000 52.000 48.000 64.000 ;
       RECT 52.000 52.000 68.000 64.000 ;
+      RECT 80.000 48.000 104.000 52.000 ;
+      RECT 84.000 52.000 104.000 68.000 ;
       RECT 116.000 48.000 152.000 52.000 ;
       RECT 120.000 52.000 152.000 68.000 ;
-      RECT 184.000 48.000 220.000 52.000 ;
+      RECT 168.000 48.000 220.000 52.000 ;
+      RECT 172.000 52.000 188.000 64.000 ;
       RECT 188.000 52.000 220.000 68.000 ;
     LAYER TopMetal2 ;
       RECT 0.000 16.000 240.000 32.000 ;
@@ -639,8 +643,10 @@ MACRO QARRAY
       RECT 28.000 64.000 40.000 68.000 ;
       RECT 48.000 44.000 60.000 52.000 ;
       RECT 48.000 64.000 60.000 68.000 ;
+      RECT 80.000 44.000 92.000 52.000 ;
       RECT 116.000 44.000 128.000 52.000 ;
       RECT 160.000 32.000 168.000 68.000 ;
+      RECT 168.000 44.000 176.000 52.000 ;
       RECT 184.000 44.000 196.000 52.000 ;
   END
 END QARRAY

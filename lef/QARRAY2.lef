@@ -303,15 +303,15 @@ MACRO QARRAY2
       RECT 80.000 52.000 112.000 60.000 ;
       RECT 80.000 60.000 116.000 64.000 ;
       RECT 80.000 88.000 156.000 92.000 ;
-      RECT 80.000 100.000 100.000 104.000 ;
-      RECT 80.000 104.000 104.000 112.000 ;
+      RECT 80.000 100.000 100.000 112.000 ;
       RECT 84.000 68.000 100.000 76.000 ;
       RECT 88.000 4.000 92.000 8.000 ;
       RECT 100.000 32.000 120.000 36.000 ;
       RECT 100.000 36.000 116.000 40.000 ;
-      RECT 100.000 96.000 108.000 104.000 ;
+      RECT 100.000 96.000 104.000 112.000 ;
       RECT 104.000 40.000 116.000 44.000 ;
       RECT 104.000 68.000 144.000 76.000 ;
+      RECT 104.000 96.000 108.000 108.000 ;
       RECT 108.000 12.000 128.000 20.000 ;
       RECT 112.000 76.000 160.000 80.000 ;
       RECT 112.000 80.000 144.000 88.000 ;
@@ -356,15 +356,15 @@ MACRO QARRAY2
       RECT 240.000 68.000 260.000 72.000 ;
       RECT 240.000 76.000 268.000 88.000 ;
       RECT 240.000 88.000 316.000 92.000 ;
-      RECT 240.000 100.000 260.000 104.000 ;
-      RECT 240.000 104.000 264.000 112.000 ;
+      RECT 240.000 100.000 260.000 112.000 ;
       RECT 244.000 72.000 260.000 76.000 ;
       RECT 248.000 4.000 252.000 8.000 ;
       RECT 260.000 32.000 280.000 36.000 ;
       RECT 260.000 36.000 276.000 40.000 ;
-      RECT 260.000 96.000 268.000 104.000 ;
+      RECT 260.000 96.000 264.000 112.000 ;
       RECT 264.000 40.000 276.000 44.000 ;
       RECT 264.000 68.000 304.000 76.000 ;
+      RECT 264.000 96.000 268.000 108.000 ;
       RECT 268.000 12.000 288.000 20.000 ;
       RECT 272.000 76.000 320.000 80.000 ;
       RECT 272.000 80.000 304.000 88.000 ;
@@ -418,9 +418,10 @@ MACRO QARRAY2
       RECT 36.000 60.000 156.000 68.000 ;
       RECT 36.000 72.000 72.000 80.000 ;
       RECT 56.000 84.000 112.000 88.000 ;
-      RECT 72.000 8.000 80.000 52.000 ;
+      RECT 72.000 8.000 80.000 44.000 ;
+      RECT 72.000 44.000 84.000 52.000 ;
       RECT 76.000 72.000 92.000 76.000 ;
-      RECT 76.000 76.000 160.000 80.000 ;
+      RECT 76.000 76.000 176.000 80.000 ;
       RECT 80.000 88.000 112.000 92.000 ;
       RECT 80.000 92.000 88.000 100.000 ;
       RECT 80.000 100.000 96.000 104.000 ;
@@ -456,7 +457,7 @@ MACRO QARRAY2
       RECT 144.000 44.000 148.000 60.000 ;
       RECT 148.000 80.000 156.000 92.000 ;
       RECT 148.000 96.000 152.000 100.000 ;
-      RECT 156.000 52.000 228.000 56.000 ;
+      RECT 156.000 52.000 304.000 56.000 ;
       RECT 160.000 4.000 228.000 8.000 ;
       RECT 160.000 12.000 192.000 16.000 ;
       RECT 160.000 16.000 196.000 28.000 ;
@@ -465,16 +466,17 @@ MACRO QARRAY2
       RECT 160.000 36.000 172.000 40.000 ;
       RECT 160.000 40.000 224.000 44.000 ;
       RECT 160.000 44.000 168.000 48.000 ;
-      RECT 160.000 48.000 224.000 52.000 ;
+      RECT 160.000 48.000 220.000 52.000 ;
       RECT 160.000 56.000 220.000 64.000 ;
-      RECT 160.000 64.000 228.000 72.000 ;
-      RECT 160.000 72.000 180.000 80.000 ;
+      RECT 160.000 64.000 300.000 72.000 ;
+      RECT 160.000 72.000 172.000 76.000 ;
       RECT 160.000 80.000 212.000 84.000 ;
       RECT 160.000 84.000 204.000 88.000 ;
       RECT 164.000 0.000 172.000 4.000 ;
       RECT 164.000 8.000 192.000 12.000 ;
       RECT 168.000 88.000 172.000 96.000 ;
       RECT 176.000 0.000 180.000 4.000 ;
+      RECT 176.000 72.000 180.000 80.000 ;
       RECT 184.000 0.000 186.105 4.000 ;
       RECT 184.000 44.000 224.000 48.000 ;
       RECT 184.000 72.000 204.000 80.000 ;
@@ -482,28 +484,29 @@ MACRO QARRAY2
       RECT 184.000 99.210 184.210 100.000 ;
       RECT 184.590 88.000 188.000 100.000 ;
       RECT 186.105 1.200 192.000 4.000 ;
-      RECT 196.000 8.000 236.000 28.000 ;
+      RECT 196.000 8.000 224.000 28.000 ;
       RECT 196.000 36.000 208.000 40.000 ;
       RECT 200.000 1.200 204.000 4.000 ;
       RECT 208.000 1.200 210.875 4.000 ;
       RECT 208.000 84.000 212.000 96.000 ;
       RECT 210.875 0.000 212.000 4.000 ;
-      RECT 212.000 32.000 224.000 40.000 ;
+      RECT 212.000 32.000 228.000 40.000 ;
       RECT 212.000 72.000 216.000 84.000 ;
       RECT 216.000 72.000 216.390 99.210 ;
       RECT 216.000 99.210 216.010 100.000 ;
       RECT 216.390 72.000 220.000 100.000 ;
       RECT 220.000 0.000 224.000 4.000 ;
-      RECT 224.000 28.000 228.000 40.000 ;
+      RECT 224.000 8.000 236.000 32.000 ;
       RECT 228.000 0.000 232.000 8.000 ;
-      RECT 228.000 28.000 240.000 52.000 ;
-      RECT 228.000 52.000 232.000 76.000 ;
-      RECT 232.000 52.000 236.000 96.000 ;
-      RECT 236.000 4.000 240.000 28.000 ;
-      RECT 240.000 52.000 304.000 60.000 ;
-      RECT 240.000 60.000 300.000 72.000 ;
+      RECT 228.000 32.000 240.000 44.000 ;
+      RECT 228.000 44.000 244.000 52.000 ;
+      RECT 228.000 56.000 308.000 60.000 ;
+      RECT 228.000 60.000 316.000 64.000 ;
+      RECT 228.000 72.000 236.000 76.000 ;
+      RECT 232.000 76.000 236.000 96.000 ;
+      RECT 236.000 4.000 240.000 32.000 ;
       RECT 240.000 72.000 252.000 76.000 ;
-      RECT 240.000 76.000 320.000 80.000 ;
+      RECT 240.000 76.000 336.000 80.000 ;
       RECT 240.000 80.000 248.000 84.000 ;
       RECT 240.000 84.000 300.000 92.000 ;
       RECT 240.000 92.000 248.000 100.000 ;
@@ -535,9 +538,9 @@ MACRO QARRAY2
       RECT 296.000 129.210 296.010 130.000 ;
       RECT 296.390 92.000 300.000 130.000 ;
       RECT 300.000 40.000 312.000 44.000 ;
-      RECT 300.000 60.000 316.000 76.000 ;
+      RECT 300.000 64.000 316.000 76.000 ;
       RECT 300.000 80.000 308.000 104.000 ;
-      RECT 304.000 44.000 308.000 60.000 ;
+      RECT 304.000 44.000 308.000 56.000 ;
       RECT 308.000 80.000 316.000 92.000 ;
       RECT 308.000 96.000 312.000 100.000 ;
       RECT 316.000 52.000 388.000 56.000 ;
@@ -549,16 +552,17 @@ MACRO QARRAY2
       RECT 320.000 36.000 332.000 40.000 ;
       RECT 320.000 40.000 384.000 44.000 ;
       RECT 320.000 44.000 328.000 48.000 ;
-      RECT 320.000 48.000 384.000 52.000 ;
+      RECT 320.000 48.000 380.000 52.000 ;
       RECT 320.000 56.000 380.000 64.000 ;
       RECT 320.000 64.000 388.000 72.000 ;
-      RECT 320.000 72.000 340.000 80.000 ;
+      RECT 320.000 72.000 332.000 76.000 ;
       RECT 320.000 80.000 372.000 84.000 ;
       RECT 320.000 84.000 364.000 88.000 ;
       RECT 324.000 0.000 332.000 4.000 ;
       RECT 324.000 8.000 352.000 12.000 ;
       RECT 328.000 88.000 332.000 96.000 ;
       RECT 336.000 0.000 340.000 4.000 ;
+      RECT 336.000 72.000 340.000 80.000 ;
       RECT 344.000 0.000 346.105 4.000 ;
       RECT 344.000 44.000 384.000 48.000 ;
       RECT 344.000 72.000 364.000 80.000 ;
@@ -566,28 +570,28 @@ MACRO QARRAY2
       RECT 344.000 99.210 344.210 100.000 ;
       RECT 344.590 88.000 348.000 100.000 ;
       RECT 346.105 1.200 352.000 4.000 ;
-      RECT 356.000 8.000 396.000 28.000 ;
+      RECT 356.000 8.000 384.000 28.000 ;
       RECT 356.000 36.000 368.000 40.000 ;
       RECT 360.000 1.200 364.000 4.000 ;
       RECT 368.000 1.200 370.875 4.000 ;
       RECT 368.000 84.000 372.000 96.000 ;
       RECT 370.875 0.000 372.000 4.000 ;
-      RECT 372.000 32.000 384.000 40.000 ;
+      RECT 372.000 32.000 400.000 40.000 ;
       RECT 372.000 72.000 376.000 84.000 ;
       RECT 376.000 72.000 376.390 99.210 ;
       RECT 376.000 99.210 376.010 100.000 ;
       RECT 376.390 72.000 380.000 100.000 ;
       RECT 380.000 0.000 384.000 4.000 ;
-      RECT 384.000 28.000 388.000 40.000 ;
+      RECT 384.000 8.000 396.000 32.000 ;
       RECT 388.000 0.000 392.000 8.000 ;
-      RECT 388.000 28.000 400.000 52.000 ;
-      RECT 388.000 52.000 392.000 76.000 ;
-      RECT 392.000 52.000 396.000 96.000 ;
-      RECT 396.000 4.000 400.000 28.000 ;
+      RECT 388.000 40.000 392.000 76.000 ;
+      RECT 392.000 40.000 396.000 96.000 ;
+      RECT 396.000 4.000 400.000 32.000 ;
+      RECT 396.000 40.000 400.000 72.000 ;
     LAYER Metal3 ;
       RECT 0.000 24.000 76.000 28.000 ;
       RECT 0.000 28.000 80.000 36.000 ;
-      RECT 0.000 44.000 80.000 48.000 ;
+      RECT 0.000 44.000 88.000 48.000 ;
       RECT 0.000 56.000 80.000 60.000 ;
       RECT 0.000 68.000 80.000 72.000 ;
       RECT 0.000 80.000 72.000 84.000 ;
@@ -614,18 +618,18 @@ MACRO QARRAY2
       RECT 48.000 76.000 68.000 80.000 ;
       RECT 60.000 0.000 72.000 8.000 ;
       RECT 68.000 60.000 72.000 64.000 ;
-      RECT 68.000 64.000 124.000 68.000 ;
-      RECT 80.000 88.000 84.000 92.000 ;
-      RECT 84.000 60.000 152.000 64.000 ;
+      RECT 68.000 64.000 84.000 68.000 ;
+      RECT 80.000 88.000 156.000 92.000 ;
+      RECT 84.000 60.000 152.000 68.000 ;
       RECT 84.000 68.000 156.000 72.000 ;
       RECT 84.000 72.000 88.000 76.000 ;
       RECT 84.000 76.000 132.000 80.000 ;
-      RECT 84.000 84.000 156.000 92.000 ;
-      RECT 84.000 92.000 136.000 96.000 ;
+      RECT 84.000 84.000 156.000 88.000 ;
       RECT 84.000 100.000 148.000 104.000 ;
       RECT 84.000 104.000 124.000 108.000 ;
       RECT 88.000 4.000 92.000 8.000 ;
       RECT 88.000 52.000 232.000 56.000 ;
+      RECT 92.000 92.000 136.000 96.000 ;
       RECT 100.000 32.000 152.000 36.000 ;
       RECT 100.000 36.000 136.000 40.000 ;
       RECT 100.000 56.000 148.000 60.000 ;
@@ -643,48 +647,47 @@ MACRO QARRAY2
       RECT 140.000 96.000 144.000 100.000 ;
       RECT 148.000 96.000 152.000 100.000 ;
       RECT 156.000 44.000 224.000 48.000 ;
-      RECT 156.000 48.000 216.000 52.000 ;
+      RECT 156.000 48.000 232.000 52.000 ;
       RECT 156.000 56.000 160.000 60.000 ;
       RECT 160.000 12.000 224.000 16.000 ;
-      RECT 160.000 28.000 212.000 36.000 ;
+      RECT 160.000 28.000 232.000 32.000 ;
+      RECT 160.000 32.000 240.000 36.000 ;
       RECT 164.000 4.000 228.000 12.000 ;
       RECT 164.000 20.000 184.000 24.000 ;
       RECT 164.000 24.000 176.000 28.000 ;
       RECT 164.000 36.000 172.000 40.000 ;
-      RECT 164.000 40.000 236.000 44.000 ;
+      RECT 164.000 40.000 212.000 44.000 ;
       RECT 164.000 56.000 224.000 60.000 ;
-      RECT 164.000 64.000 232.000 68.000 ;
+      RECT 164.000 64.000 220.000 68.000 ;
       RECT 164.000 80.000 216.000 84.000 ;
       RECT 168.000 16.000 228.000 20.000 ;
-      RECT 168.000 60.000 172.000 64.000 ;
-      RECT 168.000 68.000 232.000 72.000 ;
+      RECT 168.000 60.000 232.000 64.000 ;
+      RECT 168.000 68.000 236.000 72.000 ;
       RECT 168.000 92.000 172.000 96.000 ;
+      RECT 172.000 76.000 196.000 80.000 ;
       RECT 176.000 0.000 212.000 4.000 ;
-      RECT 176.000 76.000 192.000 80.000 ;
-      RECT 184.000 60.000 212.000 64.000 ;
       RECT 196.000 20.000 228.000 28.000 ;
       RECT 196.000 36.000 208.000 40.000 ;
       RECT 208.000 92.000 212.000 96.000 ;
-      RECT 212.000 28.000 232.000 32.000 ;
-      RECT 212.000 32.000 236.000 40.000 ;
-      RECT 216.000 60.000 220.000 64.000 ;
+      RECT 212.000 36.000 236.000 44.000 ;
       RECT 228.000 4.000 240.000 8.000 ;
       RECT 228.000 8.000 232.000 20.000 ;
       RECT 228.000 92.000 236.000 96.000 ;
-      RECT 232.000 52.000 236.000 60.000 ;
-      RECT 236.000 44.000 240.000 64.000 ;
-      RECT 236.000 64.000 284.000 68.000 ;
-      RECT 240.000 88.000 244.000 92.000 ;
-      RECT 244.000 60.000 312.000 64.000 ;
+      RECT 232.000 52.000 236.000 64.000 ;
+      RECT 236.000 44.000 248.000 48.000 ;
+      RECT 236.000 48.000 240.000 64.000 ;
+      RECT 236.000 64.000 244.000 68.000 ;
+      RECT 240.000 88.000 316.000 92.000 ;
+      RECT 244.000 60.000 312.000 68.000 ;
       RECT 244.000 68.000 316.000 72.000 ;
       RECT 244.000 72.000 248.000 76.000 ;
       RECT 244.000 76.000 292.000 80.000 ;
-      RECT 244.000 84.000 316.000 92.000 ;
-      RECT 244.000 92.000 296.000 96.000 ;
+      RECT 244.000 84.000 316.000 88.000 ;
       RECT 244.000 100.000 308.000 104.000 ;
       RECT 244.000 104.000 284.000 108.000 ;
       RECT 248.000 4.000 252.000 8.000 ;
       RECT 248.000 52.000 392.000 56.000 ;
+      RECT 252.000 92.000 296.000 96.000 ;
       RECT 260.000 32.000 312.000 36.000 ;
       RECT 260.000 36.000 296.000 40.000 ;
       RECT 260.000 56.000 308.000 60.000 ;
@@ -702,35 +705,33 @@ MACRO QARRAY2
       RECT 300.000 96.000 304.000 100.000 ;
       RECT 308.000 96.000 312.000 100.000 ;
       RECT 316.000 44.000 384.000 48.000 ;
-      RECT 316.000 48.000 376.000 52.000 ;
+      RECT 316.000 48.000 392.000 52.000 ;
       RECT 316.000 56.000 320.000 60.000 ;
       RECT 320.000 12.000 384.000 16.000 ;
-      RECT 320.000 28.000 372.000 36.000 ;
+      RECT 320.000 28.000 392.000 32.000 ;
+      RECT 320.000 32.000 400.000 36.000 ;
       RECT 324.000 4.000 388.000 12.000 ;
       RECT 324.000 20.000 344.000 24.000 ;
       RECT 324.000 24.000 336.000 28.000 ;
       RECT 324.000 36.000 332.000 40.000 ;
-      RECT 324.000 40.000 396.000 44.000 ;
+      RECT 324.000 40.000 372.000 44.000 ;
       RECT 324.000 56.000 384.000 60.000 ;
-      RECT 324.000 64.000 392.000 68.000 ;
+      RECT 324.000 64.000 380.000 68.000 ;
       RECT 324.000 80.000 376.000 84.000 ;
       RECT 328.000 16.000 388.000 20.000 ;
-      RECT 328.000 60.000 332.000 64.000 ;
-      RECT 328.000 68.000 392.000 72.000 ;
+      RECT 328.000 60.000 392.000 64.000 ;
+      RECT 328.000 68.000 396.000 72.000 ;
       RECT 328.000 92.000 332.000 96.000 ;
+      RECT 332.000 76.000 356.000 80.000 ;
       RECT 336.000 0.000 372.000 4.000 ;
-      RECT 336.000 76.000 352.000 80.000 ;
-      RECT 344.000 60.000 372.000 64.000 ;
       RECT 356.000 20.000 388.000 28.000 ;
       RECT 356.000 36.000 368.000 40.000 ;
       RECT 368.000 92.000 372.000 96.000 ;
-      RECT 372.000 28.000 392.000 32.000 ;
-      RECT 372.000 32.000 396.000 40.000 ;
-      RECT 376.000 60.000 380.000 64.000 ;
+      RECT 372.000 36.000 396.000 44.000 ;
       RECT 388.000 4.000 400.000 8.000 ;
       RECT 388.000 8.000 392.000 20.000 ;
       RECT 388.000 92.000 396.000 96.000 ;
-      RECT 392.000 52.000 396.000 60.000 ;
+      RECT 392.000 52.000 396.000 64.000 ;
       RECT 396.000 44.000 400.000 68.000 ;
     LAYER Metal4 ;
       RECT 0.000 48.000 400.000 48.250 ;
@@ -777,18 +778,18 @@ MACRO QARRAY2
       RECT 60.000 68.000 64.000 72.000 ;
       RECT 68.000 68.000 80.000 72.000 ;
       RECT 72.000 72.000 80.000 88.000 ;
+      RECT 80.000 44.000 88.000 48.000 ;
       RECT 84.000 68.000 116.000 92.000 ;
-      RECT 84.000 92.000 88.000 96.000 ;
       RECT 88.000 4.000 92.000 8.000 ;
       RECT 88.000 96.000 104.000 104.000 ;
       RECT 88.000 104.000 92.000 108.000 ;
+      RECT 92.000 40.000 96.000 48.000 ;
       RECT 92.000 92.000 108.000 96.000 ;
       RECT 96.000 104.000 100.000 108.000 ;
       RECT 104.000 40.000 116.000 44.000 ;
       RECT 104.000 96.000 108.000 108.000 ;
       RECT 116.000 44.000 120.000 48.000 ;
-      RECT 116.000 68.000 120.000 104.000 ;
-      RECT 120.000 68.000 124.000 108.000 ;
+      RECT 116.000 68.000 124.000 108.000 ;
       RECT 128.000 76.000 132.000 96.000 ;
       RECT 132.000 36.000 136.000 48.000 ;
       RECT 132.000 68.000 136.000 92.000 ;
@@ -801,8 +802,8 @@ MACRO QARRAY2
       RECT 168.000 44.000 192.000 48.000 ;
       RECT 168.000 92.000 172.000 96.000 ;
       RECT 176.000 0.000 180.000 8.000 ;
-      RECT 180.000 68.000 188.000 84.000 ;
       RECT 184.000 0.000 188.000 12.000 ;
+      RECT 184.000 68.000 192.000 84.000 ;
       RECT 192.000 4.000 196.000 44.000 ;
       RECT 196.000 8.000 204.000 40.000 ;
       RECT 196.000 40.000 208.000 48.000 ;
@@ -813,18 +814,18 @@ MACRO QARRAY2
       RECT 212.000 4.000 216.000 48.000 ;
       RECT 228.000 92.000 232.000 96.000 ;
       RECT 236.000 68.000 240.000 84.000 ;
+      RECT 240.000 44.000 248.000 48.000 ;
       RECT 244.000 68.000 276.000 92.000 ;
-      RECT 244.000 92.000 248.000 96.000 ;
       RECT 248.000 4.000 252.000 8.000 ;
       RECT 248.000 96.000 264.000 104.000 ;
       RECT 248.000 104.000 252.000 108.000 ;
+      RECT 252.000 40.000 256.000 48.000 ;
       RECT 252.000 92.000 268.000 96.000 ;
       RECT 256.000 104.000 260.000 108.000 ;
       RECT 264.000 40.000 276.000 44.000 ;
       RECT 264.000 96.000 268.000 108.000 ;
       RECT 276.000 44.000 280.000 48.000 ;
-      RECT 276.000 68.000 280.000 104.000 ;
-      RECT 280.000 68.000 284.000 108.000 ;
+      RECT 276.000 68.000 284.000 108.000 ;
       RECT 288.000 76.000 292.000 96.000 ;
       RECT 292.000 36.000 296.000 48.000 ;
       RECT 292.000 68.000 296.000 92.000 ;
@@ -837,8 +838,8 @@ MACRO QARRAY2
       RECT 328.000 44.000 352.000 48.000 ;
       RECT 328.000 92.000 332.000 96.000 ;
       RECT 336.000 0.000 340.000 8.000 ;
-      RECT 340.000 68.000 348.000 84.000 ;
       RECT 344.000 0.000 348.000 12.000 ;
+      RECT 344.000 68.000 352.000 84.000 ;
       RECT 352.000 4.000 356.000 44.000 ;
       RECT 356.000 8.000 364.000 40.000 ;
       RECT 356.000 40.000 368.000 48.000 ;
@@ -867,12 +868,14 @@ MACRO QARRAY2
       RECT 56.000 24.000 64.000 32.000 ;
       RECT 72.000 0.000 80.000 44.000 ;
       RECT 76.000 84.000 80.000 88.000 ;
+      RECT 80.000 44.000 156.000 52.000 ;
+      RECT 84.000 52.000 104.000 68.000 ;
       RECT 84.000 96.000 92.000 100.000 ;
       RECT 88.000 4.000 92.000 8.000 ;
+      RECT 92.000 40.000 96.000 44.000 ;
       RECT 92.000 88.000 96.000 92.000 ;
       RECT 100.000 96.000 104.000 100.000 ;
       RECT 104.000 40.000 120.000 44.000 ;
-      RECT 104.000 44.000 156.000 52.000 ;
       RECT 104.000 52.000 116.000 76.000 ;
       RECT 120.000 52.000 156.000 72.000 ;
       RECT 136.000 40.000 152.000 44.000 ;
@@ -880,12 +883,11 @@ MACRO QARRAY2
       RECT 148.000 96.000 152.000 100.000 ;
       RECT 160.000 16.000 192.000 28.000 ;
       RECT 160.000 68.000 240.000 96.000 ;
-      RECT 164.000 40.000 172.000 48.000 ;
+      RECT 164.000 40.000 172.000 44.000 ;
+      RECT 168.000 44.000 188.000 64.000 ;
       RECT 168.000 96.000 172.000 100.000 ;
-      RECT 180.000 40.000 184.000 44.000 ;
-      RECT 180.000 44.000 224.000 48.000 ;
-      RECT 184.000 48.000 224.000 52.000 ;
-      RECT 188.000 52.000 224.000 68.000 ;
+      RECT 176.000 40.000 180.000 44.000 ;
+      RECT 188.000 44.000 224.000 68.000 ;
       RECT 192.000 20.000 196.000 24.000 ;
       RECT 200.000 16.000 204.000 20.000 ;
       RECT 200.000 40.000 208.000 44.000 ;
@@ -893,12 +895,14 @@ MACRO QARRAY2
       RECT 208.000 96.000 212.000 100.000 ;
       RECT 228.000 96.000 236.000 100.000 ;
       RECT 232.000 0.000 240.000 44.000 ;
+      RECT 240.000 44.000 316.000 52.000 ;
+      RECT 244.000 52.000 264.000 68.000 ;
       RECT 244.000 96.000 252.000 100.000 ;
       RECT 248.000 4.000 252.000 8.000 ;
+      RECT 252.000 40.000 256.000 44.000 ;
       RECT 252.000 88.000 256.000 92.000 ;
       RECT 260.000 96.000 264.000 100.000 ;
       RECT 264.000 40.000 280.000 44.000 ;
-      RECT 264.000 44.000 316.000 52.000 ;
       RECT 264.000 52.000 276.000 76.000 ;
       RECT 280.000 52.000 316.000 72.000 ;
       RECT 296.000 40.000 312.000 44.000 ;
@@ -906,12 +910,11 @@ MACRO QARRAY2
       RECT 308.000 96.000 312.000 100.000 ;
       RECT 320.000 16.000 352.000 28.000 ;
       RECT 320.000 68.000 400.000 96.000 ;
-      RECT 324.000 40.000 332.000 48.000 ;
+      RECT 324.000 40.000 332.000 44.000 ;
+      RECT 328.000 44.000 348.000 64.000 ;
       RECT 328.000 96.000 332.000 100.000 ;
-      RECT 340.000 40.000 344.000 44.000 ;
-      RECT 340.000 44.000 384.000 48.000 ;
-      RECT 344.000 48.000 384.000 52.000 ;
-      RECT 348.000 52.000 384.000 68.000 ;
+      RECT 336.000 40.000 340.000 44.000 ;
+      RECT 348.000 44.000 384.000 68.000 ;
       RECT 352.000 20.000 356.000 24.000 ;
       RECT 360.000 16.000 364.000 20.000 ;
       RECT 360.000 40.000 368.000 44.000 ;
@@ -929,13 +932,19 @@ MACRO QARRAY2
       RECT 12.000 52.000 28.000 64.000 ;
       RECT 32.000 52.000 48.000 64.000 ;
       RECT 52.000 52.000 68.000 64.000 ;
+      RECT 80.000 48.000 104.000 52.000 ;
+      RECT 84.000 52.000 104.000 68.000 ;
       RECT 116.000 48.000 152.000 52.000 ;
       RECT 120.000 52.000 152.000 68.000 ;
-      RECT 184.000 48.000 220.000 52.000 ;
+      RECT 168.000 48.000 220.000 52.000 ;
+      RECT 172.000 52.000 188.000 64.000 ;
       RECT 188.000 52.000 220.000 68.000 ;
+      RECT 240.000 48.000 264.000 52.000 ;
+      RECT 244.000 52.000 264.000 68.000 ;
       RECT 276.000 48.000 312.000 52.000 ;
       RECT 280.000 52.000 312.000 68.000 ;
-      RECT 344.000 48.000 380.000 52.000 ;
+      RECT 328.000 48.000 380.000 52.000 ;
+      RECT 332.000 52.000 348.000 64.000 ;
       RECT 348.000 52.000 380.000 68.000 ;
     LAYER TopMetal2 ;
       RECT 0.000 16.000 400.000 32.000 ;
@@ -949,11 +958,15 @@ MACRO QARRAY2
       RECT 28.000 64.000 40.000 68.000 ;
       RECT 48.000 44.000 60.000 52.000 ;
       RECT 48.000 64.000 60.000 68.000 ;
+      RECT 80.000 44.000 92.000 52.000 ;
       RECT 116.000 44.000 128.000 52.000 ;
       RECT 160.000 32.000 168.000 68.000 ;
+      RECT 168.000 44.000 176.000 52.000 ;
       RECT 184.000 44.000 196.000 52.000 ;
+      RECT 240.000 44.000 252.000 52.000 ;
       RECT 276.000 44.000 288.000 52.000 ;
       RECT 320.000 32.000 328.000 68.000 ;
+      RECT 328.000 44.000 336.000 52.000 ;
       RECT 344.000 44.000 356.000 52.000 ;
   END
 END QARRAY2

@@ -250,17 +250,19 @@ MACRO QDEC2
       RECT 0.000 36.000 12.000 40.000 ;
       RECT 0.000 40.000 64.000 44.000 ;
       RECT 0.000 44.000 8.000 48.000 ;
-      RECT 0.000 48.000 64.000 52.000 ;
+      RECT 0.000 48.000 60.000 52.000 ;
       RECT 0.000 52.000 68.000 56.000 ;
       RECT 0.000 56.000 60.000 64.000 ;
       RECT 0.000 64.000 68.000 72.000 ;
-      RECT 0.000 72.000 20.000 80.000 ;
+      RECT 0.000 72.000 12.000 76.000 ;
+      RECT 0.000 76.000 16.000 80.000 ;
       RECT 0.000 80.000 52.000 84.000 ;
       RECT 0.000 84.000 44.000 88.000 ;
       RECT 4.000 0.000 12.000 4.000 ;
       RECT 4.000 8.000 32.000 12.000 ;
       RECT 8.000 88.000 12.000 96.000 ;
       RECT 16.000 0.000 20.000 4.000 ;
+      RECT 16.000 72.000 20.000 80.000 ;
       RECT 24.000 0.000 26.105 4.000 ;
       RECT 24.000 44.000 64.000 48.000 ;
       RECT 24.000 72.000 44.000 80.000 ;
@@ -274,7 +276,7 @@ MACRO QDEC2
       RECT 48.000 1.200 50.875 4.000 ;
       RECT 48.000 84.000 52.000 96.000 ;
       RECT 50.875 0.000 52.000 4.000 ;
-      RECT 52.000 32.000 68.000 40.000 ;
+      RECT 52.000 32.000 80.000 40.000 ;
       RECT 52.000 72.000 56.000 84.000 ;
       RECT 56.000 72.000 56.390 99.210 ;
       RECT 56.000 99.210 56.010 100.000 ;
@@ -282,53 +284,51 @@ MACRO QDEC2
       RECT 60.000 0.000 64.000 4.000 ;
       RECT 64.000 8.000 76.000 32.000 ;
       RECT 68.000 0.000 72.000 8.000 ;
-      RECT 68.000 32.000 80.000 52.000 ;
-      RECT 68.000 52.000 72.000 76.000 ;
-      RECT 72.000 52.000 76.000 96.000 ;
+      RECT 68.000 40.000 72.000 76.000 ;
+      RECT 72.000 40.000 76.000 96.000 ;
       RECT 76.000 4.000 80.000 32.000 ;
+      RECT 76.000 40.000 80.000 72.000 ;
     LAYER Metal3 ;
       RECT 0.000 12.000 64.000 16.000 ;
-      RECT 0.000 28.000 52.000 36.000 ;
+      RECT 0.000 28.000 72.000 32.000 ;
+      RECT 0.000 32.000 80.000 36.000 ;
       RECT 0.000 44.000 64.000 48.000 ;
-      RECT 0.000 48.000 56.000 52.000 ;
-      RECT 0.000 52.000 72.000 56.000 ;
+      RECT 0.000 48.000 72.000 52.000 ;
+      RECT 0.000 52.000 76.000 56.000 ;
       RECT 4.000 4.000 68.000 12.000 ;
       RECT 4.000 20.000 24.000 24.000 ;
       RECT 4.000 24.000 16.000 28.000 ;
       RECT 4.000 36.000 12.000 40.000 ;
       RECT 4.000 40.000 76.000 44.000 ;
       RECT 4.000 56.000 64.000 60.000 ;
-      RECT 4.000 64.000 72.000 68.000 ;
+      RECT 4.000 64.000 60.000 68.000 ;
       RECT 4.000 80.000 56.000 84.000 ;
       RECT 8.000 16.000 68.000 20.000 ;
-      RECT 8.000 60.000 12.000 64.000 ;
-      RECT 8.000 68.000 72.000 72.000 ;
+      RECT 8.000 60.000 72.000 64.000 ;
+      RECT 8.000 68.000 76.000 72.000 ;
       RECT 8.000 92.000 12.000 96.000 ;
+      RECT 12.000 76.000 36.000 80.000 ;
       RECT 16.000 0.000 52.000 4.000 ;
-      RECT 16.000 76.000 32.000 80.000 ;
-      RECT 24.000 60.000 52.000 64.000 ;
       RECT 36.000 20.000 68.000 28.000 ;
       RECT 36.000 36.000 48.000 40.000 ;
       RECT 48.000 92.000 52.000 96.000 ;
-      RECT 52.000 28.000 72.000 32.000 ;
-      RECT 52.000 32.000 76.000 40.000 ;
-      RECT 56.000 60.000 60.000 64.000 ;
+      RECT 52.000 36.000 76.000 40.000 ;
       RECT 68.000 4.000 80.000 8.000 ;
       RECT 68.000 8.000 72.000 20.000 ;
       RECT 68.000 92.000 76.000 96.000 ;
-      RECT 72.000 52.000 76.000 60.000 ;
+      RECT 72.000 56.000 76.000 64.000 ;
       RECT 76.000 48.000 78.250 48.400 ;
-      RECT 76.000 48.400 78.550 68.000 ;
-      RECT 78.550 48.000 80.000 68.000 ;
+      RECT 76.000 48.400 78.550 56.000 ;
+      RECT 76.000 56.000 80.000 68.000 ;
+      RECT 78.550 48.000 80.000 56.000 ;
     LAYER Metal4 ;
       RECT 8.000 8.000 24.000 12.000 ;
       RECT 8.000 12.000 32.000 44.000 ;
       RECT 8.000 44.000 32.000 48.000 ;
       RECT 8.000 92.000 12.000 96.000 ;
       RECT 16.000 0.000 20.000 8.000 ;
-      RECT 20.000 65.400 24.000 84.000 ;
       RECT 24.000 0.000 28.000 12.000 ;
-      RECT 24.000 68.000 28.000 84.000 ;
+      RECT 24.000 65.400 32.000 84.000 ;
       RECT 32.000 4.000 36.000 44.000 ;
       RECT 36.000 8.000 44.000 40.000 ;
       RECT 36.000 40.000 48.000 48.000 ;
@@ -342,12 +342,11 @@ MACRO QDEC2
     LAYER Metal5 ;
       RECT 0.000 16.000 32.000 28.000 ;
       RECT 0.000 68.000 80.000 96.000 ;
-      RECT 4.000 40.000 12.000 48.000 ;
+      RECT 4.000 40.000 12.000 44.000 ;
+      RECT 8.000 44.000 28.000 64.000 ;
       RECT 8.000 96.000 12.000 100.000 ;
-      RECT 20.000 40.000 24.000 44.000 ;
-      RECT 20.000 44.000 64.000 48.000 ;
-      RECT 24.000 48.000 64.000 52.000 ;
-      RECT 28.000 52.000 64.000 68.000 ;
+      RECT 16.000 40.000 20.000 44.000 ;
+      RECT 28.000 44.000 64.000 68.000 ;
       RECT 32.000 20.000 36.000 24.000 ;
       RECT 40.000 16.000 44.000 20.000 ;
       RECT 40.000 40.000 48.000 44.000 ;
@@ -358,10 +357,12 @@ MACRO QDEC2
     LAYER TopMetal1 ;
       RECT 0.000 16.000 80.000 31.000 ;
       RECT 0.000 68.000 80.000 100.000 ;
-      RECT 24.000 45.000 60.000 52.000 ;
+      RECT 8.000 45.000 60.000 52.000 ;
+      RECT 12.000 52.000 28.000 64.000 ;
       RECT 28.000 52.000 60.000 68.000 ;
     LAYER TopMetal2 ;
       RECT 0.000 29.000 8.000 71.000 ;
+      RECT 8.000 44.000 16.000 52.000 ;
       RECT 24.000 44.000 36.000 52.000 ;
   END
 END QDEC2

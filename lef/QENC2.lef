@@ -215,14 +215,14 @@ MACRO QENC2
       RECT 0.000 36.000 20.000 44.000 ;
       RECT 0.000 44.000 28.000 60.000 ;
       RECT 0.000 60.000 76.000 64.000 ;
-      RECT 0.000 72.000 24.000 76.000 ;
+      RECT 0.000 72.000 20.000 76.000 ;
       RECT 0.000 80.000 20.000 84.000 ;
       RECT 4.000 28.000 12.000 32.000 ;
       RECT 4.000 68.000 8.000 72.000 ;
-      RECT 4.000 76.000 24.000 80.000 ;
+      RECT 4.000 76.000 28.000 80.000 ;
       RECT 16.000 28.000 20.000 32.000 ;
       RECT 20.000 0.000 56.000 8.000 ;
-      RECT 20.000 68.000 28.000 72.000 ;
+      RECT 20.000 68.000 28.000 76.000 ;
       RECT 24.000 8.000 36.000 12.000 ;
       RECT 24.000 28.000 48.000 32.000 ;
       RECT 24.000 36.000 64.000 44.000 ;
@@ -237,6 +237,7 @@ MACRO QENC2
       RECT 64.000 44.000 80.000 52.000 ;
       RECT 68.000 64.000 72.000 72.000 ;
     LAYER Metal2 ;
+      RECT 0.000 16.000 4.000 24.000 ;
       RECT 0.000 24.000 60.000 28.000 ;
       RECT 0.000 28.000 48.000 32.000 ;
       RECT 0.000 32.000 52.000 56.000 ;
@@ -275,23 +276,23 @@ MACRO QENC2
       RECT 76.000 24.000 80.000 28.000 ;
       RECT 76.000 44.000 80.000 52.000 ;
     LAYER Metal3 ;
+      RECT 0.000 16.000 8.000 20.000 ;
       RECT 0.000 36.000 76.000 40.000 ;
-      RECT 0.000 60.000 76.000 64.000 ;
-      RECT 4.000 28.000 8.000 32.000 ;
-      RECT 4.000 32.000 72.000 36.000 ;
+      RECT 0.000 56.000 76.000 64.000 ;
+      RECT 4.000 28.000 60.000 32.000 ;
       RECT 4.000 40.000 68.000 44.000 ;
       RECT 4.000 44.000 8.000 48.000 ;
       RECT 4.000 48.000 20.000 52.000 ;
-      RECT 4.000 56.000 76.000 60.000 ;
       RECT 4.000 68.000 40.000 72.000 ;
       RECT 4.000 72.000 68.000 76.000 ;
       RECT 8.000 24.000 76.000 28.000 ;
+      RECT 8.000 32.000 72.000 36.000 ;
       RECT 12.000 52.000 16.000 56.000 ;
-      RECT 12.000 64.000 48.000 68.000 ;
       RECT 16.000 44.000 48.000 48.000 ;
       RECT 20.000 4.000 56.000 12.000 ;
-      RECT 20.000 28.000 60.000 32.000 ;
       RECT 24.000 48.000 28.000 52.000 ;
+      RECT 24.000 64.000 48.000 68.000 ;
+      RECT 24.000 76.000 40.000 80.000 ;
       RECT 28.000 0.000 72.000 4.000 ;
       RECT 32.000 12.000 40.000 16.000 ;
       RECT 32.000 48.000 36.000 52.000 ;
@@ -310,11 +311,16 @@ MACRO QENC2
       RECT 76.000 18.400 78.550 32.000 ;
       RECT 78.550 17.800 80.000 32.000 ;
     LAYER Metal4 ;
-      RECT 4.000 32.800 12.000 33.400 ;
-      RECT 4.000 35.400 12.000 36.000 ;
+      RECT 0.000 16.000 8.000 18.250 ;
+      RECT 0.000 18.550 8.000 18.850 ;
+      RECT 0.000 19.150 8.000 19.450 ;
+      RECT 0.000 19.750 8.000 20.000 ;
       RECT 4.000 36.000 32.000 40.000 ;
       RECT 4.000 40.000 36.000 64.000 ;
+      RECT 8.000 32.800 12.000 33.400 ;
+      RECT 8.000 35.400 12.000 36.000 ;
       RECT 8.000 68.000 28.000 76.000 ;
+      RECT 12.000 12.000 16.000 16.000 ;
       RECT 12.000 64.000 28.000 68.000 ;
       RECT 16.000 32.800 24.000 33.400 ;
       RECT 16.000 35.400 24.000 36.000 ;
@@ -324,7 +330,7 @@ MACRO QENC2
       RECT 36.000 19.150 40.000 19.450 ;
       RECT 36.000 19.750 40.000 20.000 ;
       RECT 36.000 32.800 44.000 33.400 ;
-      RECT 36.000 35.400 40.000 72.000 ;
+      RECT 36.000 35.400 40.000 80.000 ;
       RECT 40.000 35.400 44.000 76.000 ;
       RECT 48.000 48.000 52.000 64.000 ;
       RECT 52.000 8.000 56.000 18.250 ;
@@ -336,22 +342,27 @@ MACRO QENC2
       RECT 60.000 68.000 64.000 72.000 ;
       RECT 68.000 68.000 72.000 72.000 ;
     LAYER Metal5 ;
+      RECT 0.000 16.000 76.000 20.000 ;
+      RECT 4.000 20.000 24.000 40.000 ;
       RECT 4.000 64.000 12.000 72.000 ;
+      RECT 12.000 12.000 16.000 16.000 ;
       RECT 12.000 60.000 16.000 64.000 ;
       RECT 20.000 64.000 24.000 72.000 ;
       RECT 24.000 8.000 36.000 12.000 ;
       RECT 24.000 12.000 40.000 16.000 ;
-      RECT 24.000 16.000 76.000 20.000 ;
       RECT 24.000 20.000 36.000 44.000 ;
       RECT 40.000 20.000 76.000 40.000 ;
       RECT 56.000 12.000 72.000 16.000 ;
       RECT 60.000 64.000 64.000 72.000 ;
       RECT 68.000 64.000 72.000 72.000 ;
     LAYER TopMetal1 ;
+      RECT 0.000 16.000 24.000 20.000 ;
       RECT 0.000 40.000 80.000 72.000 ;
+      RECT 4.000 20.000 24.000 40.000 ;
       RECT 36.000 16.000 72.000 20.000 ;
       RECT 40.000 20.000 72.000 40.000 ;
     LAYER TopMetal2 ;
+      RECT 0.000 16.000 12.000 20.000 ;
       RECT 36.000 16.000 48.000 20.000 ;
   END
 END QENC2

@@ -23,6 +23,8 @@ and the high output level leaks less through the two wired inputs.} 440 -600 0 0
 T {The Q-side cascodes sit 0.2 V under VCC (VYQ), so the Q-side transistors stay under 0.3 V Vbc
 at q = 0; the reference sides take 0.3 V (VYR). VX holds the bases of the split tails.} -440 500 0 0 0.15 0.15 {}
 T {Every source emitter runs at one IREF (25 uA), as the bias diode does, so a source of n IREF has Nx = n.} -440 540 0 0 0.15 0.15 {}
+T {RZ and CCOMP hold the servo's phase margin: CCOMP makes VO the dominant pole,
+and the zero of RZ offsets the pole that QVH and CVCS add on VCS.} -520 420 0 0 0.2 0.2 {}
 T {IREF0 to IREF15 run through the cell for the row} -1440 640 0 0 0.2 0.2 {}
 N -1380 -300 -1300 -300 {lab=Q}
 N -1300 -240 -1300 -200 {lab=QI}
@@ -74,6 +76,7 @@ N -840 190 -700 190 {lab=VBX}
 N -700 190 -700 160 {lab=VBX}
 N -700 100 -700 70 {lab=VO}
 N -700 85 -640 85 {lab=VO}
+N -560 450 -560 480 {lab=VZ}
 N -600 100 -600 130 {lab=VHC}
 N -340 130 -340 160 {lab=VYQ}
 N -340 220 -340 250 {lab=VYR}
@@ -122,6 +125,8 @@ C {sg13g2_pr/rppd.sym} -600 160 0 0 {name=RVG w=0.5e-6 l=9.12e-6 model=rppd body
 C {sg13g2_pr/npn13G2.sym} -620 270 0 1 {name=QVH model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} -520 330 0 0 {name=RVP w=0.5e-6 l=9.12e-6 model=rppd body=VEE spiceprefix=X b=3 m=1}
 C {sg13g2_pr/cap_cmim.sym} -440 330 0 0 {name=CVCS model=cap_cmim w=30e-6 l=22e-6 spiceprefix=X m=1}
+C {sg13g2_pr/rppd.sym} -560 420 0 0 {name=RZ w=0.5e-6 l=2.68e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -560 510 0 0 {name=CCOMP model=cap_cmim w=12e-6 l=16.7e-6 spiceprefix=X m=1}
 C {sg13g2_pr/rppd.sym} -340 100 0 0 {name=RYQ w=1e-6 l=7.47e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -340 190 0 0 {name=RYR w=1e-6 l=3.6e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -340 280 0 0 {name=RYX w=1e-6 l=8.17e-6 model=rppd body=VEE spiceprefix=X b=3 m=1}
@@ -328,3 +333,6 @@ C {lab_pin.sym} -340 500 0 1 {name=l179 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} -220 220 0 1 {name=l180 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} -140 310 0 1 {name=l181 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} -60 400 0 1 {name=l182 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} -560 390 0 1 {name=l183 sig_type=std_logic lab=VO}
+C {lab_wire.sym} -560 465 0 0 {name=l184 sig_type=std_logic lab=VZ}
+C {lab_pin.sym} -560 540 0 1 {name=l185 sig_type=std_logic lab=VEE}

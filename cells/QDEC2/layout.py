@@ -10,6 +10,7 @@ from quad.autolayout import AutoLayout, read_netlist  # noqa: E402
 HEIGHT = 100.0
 IREF_TAP_X = 78.4
 OUTPUT_X = {"B1": 24.4, "B0": 56.2}
+SERVO_CAP_X = {"CVCS": 30.0, "CCOMP": 12.5}
 
 
 def main():
@@ -28,7 +29,7 @@ def main():
         auto.edge_pin(net, x, HEIGHT - 0.6, top_edge=True)
     auto.iref_tap(IREF_TAP_X)
 
-    # Stand the servo cap between the upper VEE and VCC rails, and the VCC caps under the VCC rail
+    # Stand the servo's caps between the upper VEE and VCC rails, and the VCC caps under the VCC rail
     vcc_caps = []
     for name, model, nets, parameters in devices:
         if model != "cap_cmim":
@@ -36,7 +37,7 @@ def main():
         if nets[0] == "VCC":
             vcc_caps.append((float(parameters["w"]) * 1e6, name))
         else:
-            auto.place_cap(name, 30.0, row.UPPER_VEE[1] + 1.7, "below")
+            auto.place_cap(name, SERVO_CAP_X[name.upper().lstrip("X")], row.UPPER_VEE[1] + 1.7, "below")
         auto.manual.add(name)
     # Put the reference caps in a row under the upper VCC rail and the bias caps under the lower one
     largest = max(width for width, _ in vcc_caps)

@@ -26,6 +26,8 @@ sources' Vcb at 3.0 V and -40 C, where the cascodes keep 0.1 V to spare.} -420 4
 T {QLIM pulls SUM down once the follower current drops FC a VBE under VLB.
 It saturates before the line current is held, so a short to VEE
 still gives about 3.1 mA an emitter at ff.} 1180 -120 0 0 0.2 0.2 {}
+T {RZ and CCOMP hold the servo's phase margin: CCOMP makes VO the dominant pole,
+and the zero of RZ offsets the pole that QVH and CVCS add on VCS.} -180 80 0 0 0.2 0.2 {}
 T {IREF0 to IREF15, VR15 and VR25 run through the cell for the row} -1440 640 0 0 0.2 0.2 {}
 N -1380 -600 -1340 -600 {lab=B1}
 N -1340 -600 -1340 -400 {lab=B1}
@@ -100,6 +102,7 @@ N -940 0 -840 0 {lab=VCS}
 N -340 -200 -340 -170 {lab=VLB}
 N -340 -110 -340 -80 {lab=VCB}
 N -340 -20 -340 0 {lab=VCX}
+N -220 130 -220 160 {lab=VZ}
 N -480 -120 -480 -80 {lab=VHC}
 C {iopin.sym} -1440 -840 0 1 {name=p1 lab=VCC}
 C {iopin.sym} -1440 -810 0 1 {name=p2 lab=VEE}
@@ -140,6 +143,8 @@ C {sg13g2_pr/rppd.sym} -480 -50 0 0 {name=RVG w=0.5e-6 l=9.81e-6 model=rppd body
 C {sg13g2_pr/npn13G2.sym} -500 100 0 1 {name=QVH model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} -400 160 0 0 {name=RVP w=0.5e-6 l=9.12e-6 model=rppd body=VEE spiceprefix=X b=3 m=1}
 C {sg13g2_pr/cap_cmim.sym} -300 160 0 0 {name=CVCS model=cap_cmim w=30e-6 l=22.5e-6 spiceprefix=X m=1}
+C {sg13g2_pr/rppd.sym} -220 100 0 0 {name=RZ w=0.5e-6 l=1.69e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -220 190 0 0 {name=CCOMP model=cap_cmim w=16.7e-6 l=20e-6 spiceprefix=X m=1}
 C {sg13g2_pr/rppd.sym} -340 -230 0 0 {name=RCB1 w=0.5e-6 l=1.67e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -340 -140 0 0 {name=RCB2 w=0.5e-6 l=5.81e-6 model=rppd body=VEE spiceprefix=X b=3 m=1}
 C {sg13g2_pr/rppd.sym} -340 -50 0 0 {name=RCB3 w=0.5e-6 l=9.46e-6 model=rppd body=VEE spiceprefix=X b=0 m=1}
@@ -292,3 +297,6 @@ C {lab_pin.sym} -480 -290 0 1 {name=l119 sig_type=std_logic lab=TS0}
 C {lab_wire.sym} -690 40 0 0 {name=l120 sig_type=std_logic lab=VBX}
 C {lab_wire.sym} -340 -10 0 0 {name=l121 sig_type=std_logic lab=VCX}
 C {lab_wire.sym} -890 170 0 0 {name=l122 sig_type=std_logic lab=VT}
+C {lab_pin.sym} -220 70 0 1 {name=l123 sig_type=std_logic lab=VO}
+C {lab_wire.sym} -220 145 0 0 {name=l124 sig_type=std_logic lab=VZ}
+C {lab_pin.sym} -220 220 0 1 {name=l125 sig_type=std_logic lab=VEE}

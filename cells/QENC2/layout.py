@@ -14,7 +14,7 @@ FOLLOWER_X = (22.0, 41.8)
 COLLECTOR_X = 25.0
 PULLDOWN_X = 60.0
 IREF_TAP_X = 78.4
-CAP_X = 42.0
+CAP_X = {"CVCS": 42.0, "CCOMP": 6.5}
 INPUT_X = {"B1": 24.4, "B0": 56.2}
 
 
@@ -124,10 +124,10 @@ def main():
     # Draw the follower corner with wide straps
     top = follower(auto, by_name)
 
-    # Stand the bias decoupling cap between the VEE and VCC rails, clear of the VCC strap
+    # Stand the bias decoupling cap and the servo's compensation cap between the VEE and VCC rails
     for name, model, nets, parameters in devices:
         if model == "cap_cmim":
-            auto.place_cap(name, CAP_X, row.UPPER_VEE[1] - OFFSET + 1.7, "below")
+            auto.place_cap(name, CAP_X[name.upper().lstrip("X")], row.UPPER_VEE[1] - OFFSET + 1.7, "below")
             auto.manual.add(name)
 
     # Put the inputs on the top edge and the bias input on a strap across the IREF lines
