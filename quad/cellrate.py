@@ -62,9 +62,9 @@ def deck(head, body, columns, rate_gbaud, options=()):
     return "\n".join(lines).replace("$ROOT", str(Path.cwd())) + "\n"
 
 
-# With the default reltol, the decoder alone stops at ss with 'Timestep too small' in QREF's QR25 at
+# With the default reltol, either cell alone can stop at ss with 'Timestep too small' in QREF's QR25 at
 # 0.5 Gbaud, on a quiet line; a tighter reltol runs through
-BODIES = {"dec": (decoder_body, ["option reltol=1e-4"]), "enc": (encoder_body, [])}
+BODIES = {"dec": (decoder_body, ["option reltol=1e-4"]), "enc": (encoder_body, ["option reltol=1e-4"])}
 
 
 def main(argv=None):

@@ -104,8 +104,9 @@ def text(ohms, width, tap_ohm):
                   f"XDEC{link} {vcc_nodes[decoder]} {vee_nodes[decoder]} PAD{link} B1OUT{link} B0OUT{link} "
                   f"IREF{2 * link + 1} VR05 VR15 VR25 {LINE_PORTS} QDEC2", ""]
 
-    # Every level of every link, and the least margin among them
-    lines += [".control", "option klu", "set num_threads=1", "let margin = 1"]
+    # Every level of every link, and the least margin among them. KLU's gmin stepping ends in NaN at ss
+    # on the sixteen extracted cells; 1 TOhm from every node to ground reaches the same operating point.
+    lines += [".control", "option klu", "option rshunt=1e12", "set num_threads=1", "let margin = 1"]
     for q, (b1, b0) in STATES.items():
         lines += [f"echo group: all encoders at q = {q}",
                   f"alter vb1 dc = {b1 * HALF_SWING_V:g}", f"alter vb0 dc = {b0 * HALF_SWING_V:g}", "op"]

@@ -21,6 +21,10 @@ HALF_SWING_V = 0.1
 STEPS_A_SYMBOL = 5
 SMALL_GMIN = 1e-13
 DRIVER_OHM = 50.0
+# KLU's gmin stepping can end in NaN on an extracted array beside the kit's pad netlist, where another
+# gmin factor reaches the same operating point (1.860662 V on the receiving pad of one such deck)
+NO_OPERATING_POINT = "The operating point could not be simulated"
+OPERATING_POINT_RETRIES = ("option gminfactor=4", "option gminfactor=1.5")
 VDD_CORE = 1.2
 LINES = 16
 ARRAY_PORTS = "VCC VEE B1IN B0IN PADOUT PADIN B1OUT B0OUT VR05 VR15 VR25".split() + [f"IREF{k}" for k in range(LINES)]
@@ -120,18 +124,31 @@ def deck(header, netlist, rate_gbaud, offset_mv=0.0, lumped=False, drivers=None)
 
 
 def simulate(folder, text):
-    """Run one deck in its own folder with one thread; an ngspice error fails the bench."""
+    """Run one deck in its own folder with one thread; an ngspice error fails the bench.
+
+    A deck that finds no operating point runs again with each of OPERATING_POINT_RETRIES in turn."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    if "\n.control\n" not in text:
+        raise LoopError(f"the deck for {folder} has no .control section")
     init = kit_io_netlist().parents[3] / "libs.tech" / "ngspice" / ".spiceinit"
     shutil.copy(init, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    output = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(output)
-    if done.returncode or re.search(r"(?im)^error", output) or "aborted" in output:
-        raise LoopError(f"ngspice failed in {folder}: {output.strip().splitlines()[-1] if output.strip() else 'no output'}")
+    for attempt, setting in enumerate((None,) + OPERATING_POINT_RETRIES):
+        deck_text = text if setting is None else text.replace("\n.control\n", f"\n.control\n{setting}\n", 1)
+        (folder / "deck.sp").write_text(deck_text)
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                              env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+        output = done.stdout + done.stderr
+        (folder / "ngspice.log").write_text(output)
+        if not (done.returncode or re.search(r"(?im)^error", output) or "aborted" in output):
+            return
+        last = output.strip().splitlines()[-1] if output.strip() else "no output"
+        if NO_OPERATING_POINT not in output or attempt == len(OPERATING_POINT_RETRIES):
+            raise LoopError(f"ngspice failed in {folder}: {last}")
+
+        # Keep the failed attempt's log beside the next one
+        (folder / f"ngspice.attempt{attempt + 1}.log").write_text(output)
+        print(f"loop: {folder}: no operating point, run again with '{OPERATING_POINT_RETRIES[attempt]}'")
 
 
 def judge(folder, rate_gbaud, bench="loop"):

@@ -133,3 +133,59 @@ def test_cellrate_on_a_folder_without_a_run_fails(tmp_path):
     assert done.returncode == 1
     assert "cellrate: error" in done.stderr and "rate_max_gbaud" not in done.stdout
 
+
+
+def stub_ngspice(folder, passes_with):
+    """An ngspice stand-in that finds no operating point unless the deck holds the given setting."""
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/usr/bin/env python3\n"
+                      "import sys\n"
+                      "deck = open('deck.sp').read()\n"
+                      f"if {passes_with!r} and {passes_with!r} in deck:\n"
+                      "    print('Note: Simulation executed')\n"
+                      "    sys.exit(0)\n"
+                      f"print({FAILURE!r})\n"
+                      "sys.exit(1)\n")
+    script.chmod(0o755)
+    return folder
+
+
+FAILURE = "Error: The operating point could not be simulated successfully."
+DECK = "* stub\nV1 A 0 1\n.control\noption klu\nop\n.endc\n.end\n"
+
+
+@pytest.mark.parametrize("setting", loop.OPERATING_POINT_RETRIES)
+def test_no_operating_point_runs_again_with_the_next_setting(tmp_path, monkeypatch, setting):
+    bin_folder = stub_ngspice(tmp_path / "bin", setting)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    loop.simulate(tmp_path / "run", DECK)
+    deck = (tmp_path / "run" / "deck.sp").read_text()
+    assert f".control\n{setting}\noption klu" in deck
+    attempts = sorted(path.name for path in (tmp_path / "run").glob("ngspice.attempt*.log"))
+    assert len(attempts) == loop.OPERATING_POINT_RETRIES.index(setting) + 1
+
+
+def test_no_operating_point_after_every_setting_fails(tmp_path, monkeypatch):
+    bin_folder = stub_ngspice(tmp_path / "bin", "")
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    with pytest.raises(loop.LoopError, match="ngspice failed"):
+        loop.simulate(tmp_path / "run", DECK)
+    assert len(list((tmp_path / "run").glob("ngspice.attempt*.log"))) == len(loop.OPERATING_POINT_RETRIES)
+
+
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    script = bin_folder / "ngspice"
+    script.write_text("#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small'\necho 'tran simulation(s) aborted'\nexit 1\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    with pytest.raises(loop.LoopError, match="aborted"):
+        loop.simulate(tmp_path / "run", DECK)
+    assert not list((tmp_path / "run").glob("ngspice.attempt*.log"))
+
+
+def test_deck_without_control_section_fails(tmp_path):
+    with pytest.raises(loop.LoopError, match="no .control section"):
+        loop.simulate(tmp_path / "run", "* stub\nV1 A 0 1\n.end\n")
