@@ -17,7 +17,7 @@
      - 2.055 V
      - 1.860 V
      - 10.91 mA
-     - 73.8 ps
+     - 75.3 ps
      - 6.4 Gbaud
    * - ss (3.0 V, 125 °C)
      - 2.221 V
@@ -25,7 +25,7 @@
      - 1.853 V
      - 1.669 V
      - 8.97 mA
-     - 88.9 ps
+     - 97.5 ps
      - 5 Gbaud
 
 .. list-table:: QDEC2: references it reads, switching, supply current, delay and highest rate
@@ -45,7 +45,7 @@
      - 1.960 V
      - 24.7 mV
      - 5.64 mA
-     - 69.1 ps
+     - 66.7 ps
      - 8 Gbaud
    * - ss (3.0 V, 125 °C)
      - 2.130 V
@@ -53,7 +53,7 @@
      - 1.757 V
      - 49.7 mV
      - 4.76 mA
-     - 87.9 ps
+     - 86.8 ps
      - 8 Gbaud
 
 .. list-table:: QREF: references, reference current and supply current

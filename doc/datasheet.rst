@@ -1,14 +1,14 @@
 junctionquad central cells
 ==========================
 
-The central cells send two binary ECL bits through one pad as one four-level signal. QENC2 drives the line through QTERM at the transmitting pad, QDEC2 reads it at the receiving pad against the three references of QREF, and every level is referred to the shared VCC (the chip's IOVDD, 3.0 V to 3.6 V). This page gives the cells' levels and timing, the loop through a board channel, the temperature difference that a link between two chips tolerates, a group of eight links on the row's rails, the supply from the pad ring, the supply bounce of a group, the current density of the wiring, a comparison with the kit's own pads, and what you need to connect the quaternary pin safely.
+The central cells send two binary ECL bits through one pad as one four-level signal. QENC2 drives the line through QTERM at the transmitting pad, QDEC2 reads it at the receiving pad against the three references of QREF, and every level is referred to the shared VCC (the chip's IOVDD, 3.0 V to 3.6 V). This page gives the cells' levels and timing, their bias servos, the loop through a board channel, the temperature difference that a link between two chips tolerates, a group of eight links on the row's rails, the supply from the pad ring, the supply bounce of a group, the current density of the wiring, a comparison with the kit's own pads, and what you need to connect the quaternary pin safely.
 
 The loop is specified at 2.5 Gbaud (5 Gb/s a pin) at the typical and the slow corner.
 
 Cells
 -----
 
-The tables give each cell's levels, current, delay and highest rate at the typical and the slow corner, from the benches of the sign-off run in CI of commit ae57181 on 2026-12-20 (``bash .ci/run`` on a clean clone), written by ``make celltables``. The encoder's levels are measured at the pad, each with its own encoder, into an open line. The decoder reads the references of QREF, and its switching offset is the largest distance from a reference to the point where an output crosses 10 % or 90 % of its swing.
+The tables give each cell's levels, current, delay and highest rate at the typical and the slow corner, from the benches of the sign-off run ``signoff run signoff/central.toml`` of 2026-12-21 on commit a35a054, written by ``make celltables``. The encoder's levels are measured at the pad, each with its own encoder, into an open line. The decoder reads the references of QREF, and its switching offset is the largest distance from a reference to the point where an output crosses 10 % or 90 % of its swing.
 
 .. include:: cells.rst
 
@@ -17,7 +17,7 @@ Decoder
 
 QDEC2 compares q against VR05, VR15 and VR25 in three comparators, restores constant levels for the partial results b01, b02 and b1 in three current switches, takes b0 as the minimum of b01 and b02 on two wired emitters against a half-current level, and drives B1 and B0 through followers at the binary ECL levels (VR05 plus and minus 0.1 V). It draws 5.6 mA at tt.
 
-The delay of a transition runs from q crossing the reference that sets the output's final value (VR15 for B1, the last reference passed for B0) to the output crossing VR05. The input moves between levels with 80 ps edges (20 % of a 2.5 Gbaud symbol), and each output drives 10 fF. The table gives the worst of the 12 level transitions, from the bench dec_tran of the sign-off run ``signoff run signoff/central.toml`` of 2026-12-20 on the extracted cell.
+The delay of a transition runs from q crossing the reference that sets the output's final value (VR15 for B1, the last reference passed for B0) to the output crossing VR05. The input moves between levels with 80 ps edges (20 % of a 2.5 Gbaud symbol), and each output drives 10 fF. The table gives the worst of the 12 level transitions, from the bench dec_tran of the sign-off run ``signoff run signoff/central.toml`` of 2026-12-21 on commit a35a054 on the extracted cell.
 
 .. list-table:: QDEC2 delay over the 12 level transitions
    :header-rows: 1
@@ -28,28 +28,28 @@ The delay of a transition runs from q crossing the reference that sets the outpu
      - Worst falling output
      - Limit
    * - tt (3.3 V, 25 °C)
-     - 69.1 ps (q 3 to 1, B1 falling)
-     - 67.0 ps
-     - 69.1 ps
+     - 66.7 ps (q 1 to 2, B0 falling)
+     - 62.6 ps
+     - 66.7 ps
      - 100 ps
    * - ss (3.0 V, 125 °C)
-     - 87.9 ps (q 2 to 1, B1 falling)
-     - 78.9 ps
-     - 87.9 ps
+     - 86.8 ps (q 1 to 2, B0 falling)
+     - 74.2 ps
+     - 86.8 ps
      - 100 ps
 
 .. figure:: dec_transfer_tt.svg
 
    QDEC2's outputs over a DC sweep of its input at tt, with the three references, drawn by ``make transfer`` (quad/transfer.py) from the dec_dc bench of the same run.
 
-Eight decoders on one QREF that switch together from q = 0 to q = 3 and back move the references by at most 4.6 mV at tt and 4.4 mV at ss (bench ref_switch, same run), because every QDEC2 decouples VR05, VR15 and VR25 to VCC with about 0.7 pF each.
+Eight decoders on one QREF that switch together from q = 0 to q = 3 and back move the references by at most 6.4 mV at tt and 5.7 mV at ss (bench ref_switch, same run), because every QDEC2 decouples VR05, VR15 and VR25 to VCC with about 0.7 pF each.
 
 Encoder
 -------
 
-QENC2 drives the line through QTERM onto the transmitting pad. The delay of a transition runs from the later of the changing bits crossing VR05 to the pad crossing the middle of its old and new levels. The bits move with 80 ps edges, half a step either side of VR05. The pad carries a lumped model of the kit's sg13g2_IOPadAnalog (benches/pad_lumped.spice), which stands in for the kit's netlist in this bench because sign-off takes every subcircuit that a deck instantiates as a cell. tests/test_pad_model.py compares the two pads in AC and DC, and tests/test_encdelay.py times the transition q 2 to 1 again with the kit's own pad netlist and ngspice's measurement (77.9 ps against 73.8 ps at tt).
+QENC2 drives the line through QTERM onto the transmitting pad. The delay of a transition runs from the later of the changing bits crossing VR05 to the pad crossing the middle of its old and new levels. The bits move with 80 ps edges, half a step either side of VR05. The pad carries a lumped model of the kit's sg13g2_IOPadAnalog (benches/pad_lumped.spice), which stands in for the kit's netlist in this bench because sign-off takes every subcircuit that a deck instantiates as a cell. tests/test_pad_model.py compares the two pads in AC and DC, and tests/test_encdelay.py times the transition q 2 to 1 again with the kit's own pad netlist and ngspice's measurement (82.0 ps against 75.3 ps at tt).
 
-.. list-table:: QENC2 delay over the 12 level transitions (enc_tran, ``signoff run signoff/central.toml`` of 2026-12-20)
+.. list-table:: QENC2 delay over the 12 level transitions (enc_tran, ``signoff run signoff/central.toml`` of 2026-12-21 on commit a35a054)
    :header-rows: 1
 
    * - Corner
@@ -58,15 +58,56 @@ QENC2 drives the line through QTERM onto the transmitting pad. The delay of a tr
      - Worst falling pad
      - Limit
    * - tt (3.3 V, 25 °C)
-     - 73.8 ps (q 2 to 1, pad rising)
-     - 73.8 ps
-     - 71.6 ps
+     - 75.3 ps (q 2 to 1, pad rising)
+     - 75.3 ps
+     - 70.2 ps
      - 100 ps
    * - ss (3.0 V, 125 °C)
-     - 88.9 ps (q 2 to 1, pad rising)
-     - 88.9 ps
-     - 77.7 ps
+     - 97.5 ps (q 2 to 1, pad rising)
+     - 97.5 ps
+     - 83.6 ps
      - 100 ps
+
+Bias servos
+-----------
+
+QENC2 and QDEC2 each make their own VCS, the base line of every current source in the cell, from the IREF line that QREF sends them. The pair QVA and QVB compares VCS with the bias diode QIN, and the follower QVH drives VCS and its decoupling cap CVCS from the pair's load node VO. RZ and CCOMP in series from VO to VEE make VO the loop's dominant pole and put a zero near the pole that QVH and CVCS add, so a disturbance on VCS settles without ringing at every corner.
+
+The bench servo_kick holds QENC2 at q = 0 into QTERM and the lumped pad, and QDEC2 at VR15 + 0.1 V with 10 fF on each output, both on one QREF. It puts 2 fC into each VCS at 1 ns. The ring ratio is the peak-to-peak of VCS from 20 ns to 30 ns after the kick over its peak-to-peak in the first 10 ns, and the rows servo_ring_enc and servo_ring_dec hold it under 0.1 at all five corners.
+
+.. list-table:: VCS after a kick of 2 fC (servo_kick, ``signoff run signoff/central.toml`` of 2026-12-21 on commit a35a054)
+   :header-rows: 1
+
+   * - Corner
+     - QENC2, first 10 ns
+     - QENC2, ring ratio
+     - QDEC2, first 10 ns
+     - QDEC2, ring ratio
+   * - tt (3.3 V, 25 °C)
+     - 1.60 mV
+     - under 0.0001
+     - 1.80 mV
+     - under 0.0001
+   * - ss (3.0 V, 125 °C)
+     - 1.45 mV
+     - under 0.0001
+     - 1.58 mV
+     - under 0.0001
+   * - ff (3.6 V, -40 °C)
+     - 1.77 mV
+     - under 0.0001
+     - 2.01 mV
+     - under 0.0001
+   * - hot (3.6 V, 125 °C)
+     - 1.75 mV
+     - under 0.0001
+     - 1.97 mV
+     - under 0.0001
+   * - cold (3.0 V, -40 °C)
+     - 1.48 mV
+     - under 0.0001
+     - 1.65 mV
+     - under 0.0001
 
 Rates
 -----
@@ -75,7 +116,7 @@ Each rate comes from the ladder 0.5, 1, 1.6, 2, 2.5, 3.2, 4, 5, 6.4 and 8 Gbaud,
 
 For a cell alone, enc_tran and dec_tran run the ladder after their delays. QENC2 drives QTERM and the kit's pad, and ideal slicers read the pad against the references. QDEC2 reads an ideal four-level source stepping around its references.
 
-.. list-table:: Highest rate of each cell alone (``signoff run signoff/central.toml`` of 2026-12-20)
+.. list-table:: Highest rate of each cell alone (``signoff run signoff/central.toml`` of 2026-12-21 on commit a35a054)
    :header-rows: 1
 
    * - Corner
@@ -102,7 +143,22 @@ The target run and the supply-offset runs use the kit's pad netlist. The other r
 
 For the supply offset, two QARRAY copies form the link, and the transmitter's VCC moves 25 mV above and then below the receiver's. The receiving array's encoder is held at q = 0 and the transmitting array's decoder input at the level of q = 0.
 
-.. list-table:: Loop at 2.5 Gbaud, and its highest rate (bench loop of the sign-off run in CI of commit ae57181 on 2026-12-20)
+The bench loop_corner runs the target run at ff and cold too, where the bias servos' loop gain is highest. There B1IN and B0IN are driven by two extracted jq_eclbuf_1 cells on the array's VR05 and VCC, each fed from the PRBS7 source through 50 Ohm, so the bits arrive with the edges of an ECL row cell. ``make`` extracts the buffer with ``signoff extract signoff/rowcells.toml jq_eclbuf_1``.
+
+.. list-table:: Loop at 2.5 Gbaud at ff and cold (bench loop_corner, same run)
+   :header-rows: 1
+
+   * - Corner
+     - Errors
+     - Eye
+   * - ff (3.6 V, -40 °C)
+     - 0
+     - 0.81 UI
+   * - cold (3.0 V, -40 °C)
+     - 0
+     - 0.75 UI
+
+.. list-table:: Loop at 2.5 Gbaud, and its highest rate (bench loop of the sign-off run ``signoff run signoff/central.toml`` of 2026-12-21 on commit a35a054)
    :header-rows: 1
 
    * - Corner
@@ -114,30 +170,30 @@ For the supply offset, two QARRAY copies form the link, and the transmitter's VC
      - Highest rate
    * - tt
      - 0
-     - 0.75 UI
      - 0.81 UI
-     - 0.69 UI
+     - 0.81 UI
+     - 0.75 UI
      - 0
      - 5 Gbaud
    * - ss
      - 0
-     - 0.56 UI
-     - 0.31 UI
+     - 0.63 UI
+     - 0.19 UI
      - 0.50 UI
      - 0
      - 2.5 Gbaud
 
-The specification asks for no errors and an eye of at least 0.5 UI at 2.5 Gbaud, no errors with either offset, and a highest rate of at least 2.5 Gbaud. The offsets count errors only. With the transmitter's VCC 25 mV up at ss, the eye narrows to 0.31 UI without an error, because every level that QENC2 sends moves up with its own VCC while the receiver's references stay. Keep both ends of a link on one VCC.
+The specification asks for no errors and an eye of at least 0.5 UI at 2.5 Gbaud, no errors with either offset, and a highest rate of at least 2.5 Gbaud. The offsets count errors only. With the transmitter's VCC 25 mV up at ss, the eye narrows to 0.19 UI without an error, because every level that QENC2 sends moves up with its own VCC while the receiver's references stay. Keep both ends of a link on one VCC.
 
 .. figure:: eye_tt.svg
 
-   The receiving pad at 2.5 Gbaud at tt, folded over two symbols, with the receiver's VR05, VR15 and VR25. Drawn by ``make eyes`` (quad/eye.py) from the loop's run at the target rate in CI of commit ae57181.
+   The receiving pad at 2.5 Gbaud at tt, folded over two symbols, with the receiver's VR05, VR15 and VR25. Drawn by ``make eyes`` (quad/eye.py) from the loop's run at the target rate in the sign-off run ``signoff run signoff/central.toml`` of 2026-12-21 on commit a35a054.
 
 .. figure:: eye_ss.svg
 
    The same at ss.
 
-Each rung is one ngspice run of 135 symbols (8 before the first compared symbol, then a whole PRBS7 period) at five time steps a symbol. In the whole sign-off run of 2026-12-20, the target run with the kit's pads took 162 s at tt and 117 s at ss, and an offset run, with two arrays, about 255 s at tt and 167 s at ss. In the trial run of the ladder on the lumped pad, a rung took from 193 s at 0.5 Gbaud down to 55 s at 6.4 Gbaud at tt. Each run had one core of a machine that ran other simulations beside it.
+Each rung is one ngspice run of 135 symbols (8 before the first compared symbol, then a whole PRBS7 period) at five time steps a symbol. When ngspice finds no operating point, the bench runs the deck again with gminfactor 4 and then 1.5, because KLU's gmin stepping can end in NaN on the arrays beside the kit's pad netlist. In the sign-off run ``signoff run signoff/central.toml`` of 2026-12-21 on commit a35a054, both offset runs at tt needed the first of these. The target run with the kit's pads took 218 s at tt and 162 s at ss, an offset run, with two arrays, about 390 s at tt after the failed first attempt and 265 s at ss, and a rung of the ladder from 323 s at 0.5 Gbaud down to 74 s at 6.4 Gbaud at tt. Each run had one core of a machine that ran five other simulations beside it.
 
 Two chips at different temperatures
 -----------------------------------
@@ -430,7 +486,7 @@ The bounce is the peak-to-peak of the chip's VCC and VEE from the first compared
 
 The bounce does not cancel at the receiver. The references follow VCC at once, while the level at the receiving pad was set by the transmitter's VCC one flight time earlier and is carried against the board's ground. With 64 wires each, where the supply is nearly ideal, the bench gives the loop's own eye at ss (0.56 UI).
 
-Sign-off holds a group to four VCC and four VEE bond wires (rows bounce_errors and bounce_eye). It runs the bench at ss only, where the loop's eye is smallest, because CI has time for one corner of it. The cells as drawn do not meet that budget: at ss the link makes 5 errors, and both rows are listed in signoff/pending. Of the counts run without decoupling, only 32 and 64 wires each give an eye of 0.5 UI or more at ss.
+Sign-off holds a group to four VCC and four VEE bond wires (rows bounce_errors and bounce_eye). It runs the bench at ss only, where the loop's eye is smallest, because CI has time for one corner of it. The cells as drawn do not meet that budget: in the sign-off run ``signoff run signoff/central.toml`` of 2026-12-21 on commit a35a054, VCC bounces 314 mV and VEE 141 mV at ss, the link makes 5 errors and leaves no eye, and both rows are listed in signoff/pending. Of the counts run without decoupling, only 32 and 64 wires each give an eye of 0.5 UI or more at ss.
 
 A capacitor from VCC to VEE on the chip does not remove the bounce. It makes VEE move with VCC, so the current is shared between both sets of bond wires, and it forms a resonant circuit with them. The runs below add an ideal capacitor (``--decoupling`` in pF, same date and tree). A capacitor of 100 pF made the link worse than none. Only 16 wires each with 1 nF held the loop's own eye at both corners. 1 nF of cap_cmim (1.5 fF/um²) takes 0.67 mm², about four times the group's row of 17 columns of 80 um by 130 um.
 
@@ -522,7 +578,7 @@ A capacitor from VCC to VEE on the chip does not remove the bounce. It makes VEE
      - 0
      - 0.56 UI
 
-Two checks back these figures. The runs of one wire at tt and four at ss were repeated with ten time steps a symbol in place of five, and gave the same errors and eyes with the bounce within 1 mV. tests/test_bounce.py steps one extracted link from q = 3 to q = 0 on one VCC bond wire at tt, and VCC dips by 82.1 mV against 80.7 mV by hand (1 nH times the 587 mV step over QTERM's 40.9 Ohm and the 50 Ohm line, in the 80 ps edge of the bits).
+Two checks back these figures. The runs of one wire at tt and four at ss were repeated with ten time steps a symbol in place of five, and gave the same errors and eyes with the bounce within 1 mV. tests/test_bounce.py steps one extracted link from q = 3 to q = 0 on one VCC bond wire at tt, and VCC dips by 82.6 mV against 80.7 mV by hand (1 nH times the 587 mV step over QTERM's 40.9 Ohm and the 50 Ohm line, in the 80 ps edge of the bits).
 
 Current density
 ---------------

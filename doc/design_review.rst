@@ -117,6 +117,11 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - In a ring of pair-and-follower gates on 3.3 V the input transistor that is off reached Vce 1.57 V to 1.78 V, because each follower restores the level.
      - A cascode over each switch transistor, its base VK a fixed share of VCC (about 0.16 V) under VCC from an rhigh divider.
      - row_headroom at all five corners, with every input state driven 80 mV from VR05 and by buffers (row_vce_max, row_no_saturation, row_emitter_current).
+   * - VCS servo without phase margin
+     - serious
+     - Both VCS servos rang on, and the loop failed at ff and cold.
+     - RZ and CCOMP from VO to VEE.
+     - servo_kick at five corners, loop_corner at ff and cold.
 
 Cases from the second review
 ----------------------------

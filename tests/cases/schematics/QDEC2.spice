@@ -1,4 +1,4 @@
-* xschem netlist of cells/QDEC2/QDEC2.sch as cells/QDEC2/schematic.py drew it, kept to check the redrawn schematic against
+* xschem netlist of cells/QDEC2/QDEC2.sch as cells/QDEC2/schematic.py drew it, with the servo's RZ and CCOMP added since, kept to check the redrawn schematic against
 .subckt QDEC2 VCC VEE Q B1 B0 IREF VR05 VR15 VR25 IREF0 IREF1 IREF2 IREF3 IREF4 IREF5 IREF6 IREF7 IREF8 IREF9 IREF10 IREF11 IREF12
 + IREF13 IREF14 IREF15
 *.PININFO VCC:B VEE:B Q:B B1:B B0:B IREF:B VR05:B VR15:B VR25:B IREF0:B IREF1:B IREF2:B IREF3:B IREF4:B IREF5:B IREF6:B IREF7:B
@@ -15,6 +15,8 @@ XRVG VHC VEE VEE rppd w=0.5e-6 l=9.12e-6 m=1 b=3
 XQVH VHC VO VCS VEE npn13G2 Nx=1
 XRVP VCS VEE VEE rppd w=0.5e-6 l=9.12e-6 m=1 b=3
 XCVCS VCS VEE cap_cmim w=30e-6 l=22e-6 m=1
+XRZ VO VZ VEE rppd w=0.5e-6 l=2.68e-6 m=1 b=0
+XCCOMP VZ VEE cap_cmim w=12e-6 l=16.7e-6 m=1
 XRYQ VCC VYQ VEE rppd w=1e-6 l=7.47e-6 m=1 b=0
 XRYR VYQ VYR VEE rppd w=1e-6 l=3.6e-6 m=1 b=0
 XRYX VYR VX VEE rppd w=1e-6 l=8.17e-6 m=1 b=3

@@ -1,4 +1,4 @@
-* xschem netlist of cells/QENC2/QENC2.sch as cells/QENC2/schematic.py drew it, kept to check the redrawn schematic against
+* xschem netlist of cells/QENC2/QENC2.sch as cells/QENC2/schematic.py drew it, with the servo's RZ and CCOMP added since, kept to check the redrawn schematic against
 .subckt QENC2 VCC VEE B1 B0 OUT IREF VR05 VR15 VR25 IREF0 IREF1 IREF2 IREF3 IREF4 IREF5 IREF6 IREF7 IREF8 IREF9 IREF10 IREF11
 + IREF12 IREF13 IREF14 IREF15
 *.PININFO VCC:B VEE:B B1:B B0:B OUT:B IREF:B VR05:B VR15:B VR25:B IREF0:B IREF1:B IREF2:B IREF3:B IREF4:B IREF5:B IREF6:B IREF7:B
@@ -17,6 +17,8 @@ XRVG VHC VEE VEE rppd w=0.5e-6 l=9.81e-6 m=1 b=1
 XQVH VHC VO VCS VEE npn13G2 Nx=1
 XRVP VCS VEE VEE rppd w=0.5e-6 l=9.12e-6 m=1 b=3
 XCVCS VCS VEE cap_cmim w=30e-6 l=22.5e-6 m=1
+XRZ VO VZ VEE rppd w=0.5e-6 l=1.69e-6 m=1 b=0
+XCCOMP VZ VEE cap_cmim w=16.7e-6 l=20e-6 m=1
 XRCB1 VCC VLB VEE rppd w=0.5e-6 l=1.67e-6 m=1 b=0
 XRCB2 VLB VCB VEE rppd w=0.5e-6 l=5.81e-6 m=1 b=3
 XRCB3 VCB VCX VEE rppd w=0.5e-6 l=9.46e-6 m=1 b=0
