@@ -39,8 +39,9 @@ TABLES = {
                     ("Current, lines loaded", "qref", "icc_ma", "max", "{:.2f} mA")],
     },
     "QTERM": {
-        "title": "QTERM: source impedance at the pad, with QENC2",
-        "columns": [("Source impedance", "qterm", "zout_ohm", "max", "{:.1f} Ohm")],
+        "title": "QTERM: source impedance at the pad, measured with QENC2 in each input state from 10 MHz to 1.25 GHz",
+        "columns": [("Least", "qterm_enc", "zout_ohm", "min", "{:.1f} Ohm"),
+                    ("Greatest", "qterm_enc", "zout_ohm", "max", "{:.1f} Ohm")],
     },
 }
 LOGS = ("run.log", "post.log", "command.log")
@@ -81,6 +82,8 @@ def figures(folder):
 def combine(values, rule, where):
     if rule == "max":
         return max(values)
+    if rule == "min":
+        return min(values)
     if len(set(values)) != 1:
         raise TableError(f"{where} was printed {len(values)} times with different values")
     return values[0]

@@ -14,7 +14,7 @@ PRINTED = {
     "dec_dc": "icc_ma = 5.64\nswitch_offset_max_mv = 24.7\n",
     "dec_tran": "delay_max_ps = 69.1\nrate_max_gbaud = 8\n",
     "qref": "vr05_v = 2.347\nvr15_v = 2.154\nvr25_v = 1.960\niref_ua = 25.05\nicc_ma = 2.77\nicc_ma = 3.79\n",
-    "qterm": "zout_ohm = 47.1\n",
+    "qterm_enc": "zout_ohm = 44.5\nzout_ohm = 46.6\n",
 }
 
 
@@ -47,11 +47,20 @@ def test_largest_current_in_either_order(tmp_path, order):
     assert celltable.value(run, "qref", "tt", "icc_ma", "max") == 3.79
 
 
+@pytest.mark.parametrize("order", ["zout_ohm = 52.0\nzout_ohm = 55.5\n", "zout_ohm = 55.5\nzout_ohm = 52.0\n"])
+def test_least_and_greatest_impedance_in_either_order(tmp_path, order):
+    run = write_run(tmp_path, {("qterm_enc", "ss"): order})
+    assert celltable.value(run, "qterm_enc", "ss", "zout_ohm", "min") == 52.0
+    assert celltable.value(run, "qterm_enc", "ss", "zout_ohm", "max") == 55.5
+    text = celltable.rst(run)
+    assert "52.0 Ohm" in text and "55.5 Ohm" in text and "with QENC2" in text
+
+
 def test_differing_single_figure_fails(tmp_path):
-    run = write_run(tmp_path, {("qterm", "ss"): "zout_ohm = 47.1\nzout_ohm = 47.6\n"})
-    assert celltable.value(run, "qterm", "ss", "zout_ohm", "max") == 47.6
+    run = write_run(tmp_path, {("qterm_enc", "ss"): "zout_ohm = 47.1\nzout_ohm = 47.6\n"})
+    assert celltable.value(run, "qterm_enc", "ss", "zout_ohm", "max") == 47.6
     with pytest.raises(celltable.TableError, match="different values"):
-        celltable.value(run, "qterm", "ss", "zout_ohm", "single")
+        celltable.value(run, "qterm_enc", "ss", "zout_ohm", "single")
 
 
 def test_missing_figure_fails(tmp_path):

@@ -30,6 +30,6 @@ def emitter_current(tmp_path, corner):
     return sum(collectors) / EMITTERS
 
 
-@pytest.mark.xfail(strict=True, reason="listed as junctionquad:case:4 in signoff/pending: the follower's current limit holds about 3.1 mA an emitter, not 3 mA")
+@pytest.mark.xfail(strict=True, reason="listed as junctionquad:case:4 in signoff/pending: the follower's current limit holds about 3.2 mA an emitter, not 3 mA")
 def test_short_circuit_keeps_emitter_limit(tmp_path):
     assert emitter_current(tmp_path, "ff") <= LIMIT_A

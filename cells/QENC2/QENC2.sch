@@ -25,7 +25,7 @@ T {VLB and VCB stand 0.1 V and 1.42 V under VCC at 4 IREF. VCB is set for the
 sources' Vcb at 3.0 V and -40 C, where the cascodes keep 0.1 V to spare.} -420 420 0 0 0.2 0.2 {}
 T {QLIM pulls SUM down once the follower current drops FC a VBE under VLB.
 It saturates before the line current is held, so a short to VEE
-still gives about 3.1 mA an emitter at ff.} 1180 -120 0 0 0.2 0.2 {}
+still gives about 3.2 mA an emitter at ff.} 1180 -120 0 0 0.2 0.2 {}
 T {RZ and CCOMP hold the servo's phase margin: CCOMP makes VO the dominant pole,
 and the zero of RZ offsets the pole that QVH and CVCS add on VCS.} -180 80 0 0 0.2 0.2 {}
 T {IREF0 to IREF15, VR15 and VR25 run through the cell for the row} -1440 640 0 0 0.2 0.2 {}

@@ -6,8 +6,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from quad.layout import Drawing, PAD_WIDTH, QTERM_HEIGHT, TERMINATION_WIDTH, build, follower_edge  # noqa: E402
 
-# Termination resistor, about 41 Ohm with 16 um of width for the line's edge current
-LENGTH = 2.25
+# Termination resistor, about 38.5 Ohm with 16 um of width for the line's edge current
+LENGTH = 2.1
 
 
 def main():
