@@ -25,6 +25,10 @@ DRIVER_OHM = 50.0
 # gmin factor reaches the same operating point (1.860662 V on the receiving pad of one such deck)
 NO_OPERATING_POINT = "The operating point could not be simulated"
 OPERATING_POINT_RETRIES = ("option gminfactor=4", "option gminfactor=1.5")
+# A transient beside the kit's pad netlist can stop on 'Timestep too small' in one device on a quiet
+# stretch of the pattern; Gear integration runs through it
+TIME_STEP_TOO_SMALL = "TRAN:  Timestep too small"
+TIME_STEP_RETRY = "option method=gear"
 VDD_CORE = 1.2
 LINES = 16
 ARRAY_PORTS = "VCC VEE B1IN B0IN PADOUT PADIN B1OUT B0OUT VR05 VR15 VR25".split() + [f"IREF{k}" for k in range(LINES)]
@@ -126,15 +130,18 @@ def deck(header, netlist, rate_gbaud, offset_mv=0.0, lumped=False, drivers=None)
 def simulate(folder, text):
     """Run one deck in its own folder with one thread; an ngspice error fails the bench.
 
-    A deck that finds no operating point runs again with each of OPERATING_POINT_RETRIES in turn."""
+    A deck that finds no operating point runs again with each of OPERATING_POINT_RETRIES in turn,
+    and one whose transient stops on a time step runs again with TIME_STEP_RETRY as well."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if "\n.control\n" not in text:
         raise LoopError(f"the deck for {folder} has no .control section")
     init = kit_io_netlist().parents[3] / "libs.tech" / "ngspice" / ".spiceinit"
     shutil.copy(init, folder / ".spiceinit")
-    for attempt, setting in enumerate((None,) + OPERATING_POINT_RETRIES):
-        deck_text = text if setting is None else text.replace("\n.control\n", f"\n.control\n{setting}\n", 1)
+    settings = []
+    retries = list(OPERATING_POINT_RETRIES)
+    for attempt in range(1, len(OPERATING_POINT_RETRIES) + 3):
+        deck_text = text.replace("\n.control\n", "\n.control\n" + "".join(f"{line}\n" for line in settings), 1)
         (folder / "deck.sp").write_text(deck_text)
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                               env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
@@ -143,12 +150,21 @@ def simulate(folder, text):
         if not (done.returncode or re.search(r"(?im)^error", output) or "aborted" in output):
             return
         last = output.strip().splitlines()[-1] if output.strip() else "no output"
-        if NO_OPERATING_POINT not in output or attempt == len(OPERATING_POINT_RETRIES):
+
+        # Pick the setting for the next attempt, or give up
+        if NO_OPERATING_POINT in output and retries:
+            settings = [line for line in settings if line not in OPERATING_POINT_RETRIES] + [retries.pop(0)]
+            reason = "no operating point"
+        elif NO_OPERATING_POINT not in output and TIME_STEP_TOO_SMALL in output and TIME_STEP_RETRY not in settings:
+            settings.append(TIME_STEP_RETRY)
+            reason = "time step too small"
+        else:
             raise LoopError(f"ngspice failed in {folder}: {last}")
 
         # Keep the failed attempt's log beside the next one
-        (folder / f"ngspice.attempt{attempt + 1}.log").write_text(output)
-        print(f"loop: {folder}: no operating point, run again with '{OPERATING_POINT_RETRIES[attempt]}'")
+        (folder / f"ngspice.attempt{attempt}.log").write_text(output)
+        print(f"loop: {folder}: {reason}, run again with '{settings[-1]}'")
+    raise LoopError(f"ngspice failed in {folder} after {attempt} attempts")
 
 
 def judge(folder, rate_gbaud, bench="loop"):

@@ -174,14 +174,49 @@ def test_no_operating_point_after_every_setting_fails(tmp_path, monkeypatch):
     assert len(list((tmp_path / "run").glob("ngspice.attempt*.log"))) == len(loop.OPERATING_POINT_RETRIES)
 
 
-def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
-    bin_folder = tmp_path / "bin"
-    bin_folder.mkdir()
-    script = bin_folder / "ngspice"
-    script.write_text("#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small'\necho 'tran simulation(s) aborted'\nexit 1\n")
+def script_ngspice(folder, body):
+    """An ngspice stand-in from a few lines of Python that read the deck."""
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/usr/bin/env python3\nimport sys\ndeck = open('deck.sp').read()\n" + body)
     script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    return folder
+
+
+STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 1.9e-07\ntran simulation(s) aborted"
+
+
+def test_time_step_too_small_runs_again_with_gear(tmp_path, monkeypatch):
+    body = ("if 'method=gear' in deck:\n    sys.exit(0)\n"
+            f"print({STOPPED!r})\nsys.exit(1)\n")
+    monkeypatch.setenv("PATH", f"{script_ngspice(tmp_path / 'bin', body)}:{os.environ['PATH']}")
+    loop.simulate(tmp_path / "run", DECK)
+    assert f".control\n{loop.TIME_STEP_RETRY}\noption klu" in (tmp_path / "run" / "deck.sp").read_text()
+    assert len(list((tmp_path / "run").glob("ngspice.attempt*.log"))) == 1
+
+
+def test_time_step_too_small_with_gear_fails(tmp_path, monkeypatch):
+    body = f"print({STOPPED!r})\nsys.exit(1)\n"
+    monkeypatch.setenv("PATH", f"{script_ngspice(tmp_path / 'bin', body)}:{os.environ['PATH']}")
     with pytest.raises(loop.LoopError, match="aborted"):
+        loop.simulate(tmp_path / "run", DECK)
+    assert len(list((tmp_path / "run").glob("ngspice.attempt*.log"))) == 1
+
+
+def test_operating_point_setting_is_kept_when_the_transient_then_stops(tmp_path, monkeypatch):
+    body = (f"if 'gminfactor' not in deck:\n    print({FAILURE!r})\n    sys.exit(1)\n"
+            f"if 'method=gear' not in deck:\n    print({STOPPED!r})\n    sys.exit(1)\n"
+            "sys.exit(0)\n")
+    monkeypatch.setenv("PATH", f"{script_ngspice(tmp_path / 'bin', body)}:{os.environ['PATH']}")
+    loop.simulate(tmp_path / "run", DECK)
+    deck = (tmp_path / "run" / "deck.sp").read_text()
+    assert f".control\n{loop.OPERATING_POINT_RETRIES[0]}\n{loop.TIME_STEP_RETRY}\noption klu" in deck
+
+
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    body = "print('Error: unknown subckt: xpad')\nsys.exit(1)\n"
+    monkeypatch.setenv("PATH", f"{script_ngspice(tmp_path / 'bin', body)}:{os.environ['PATH']}")
+    with pytest.raises(loop.LoopError, match="unknown subckt"):
         loop.simulate(tmp_path / "run", DECK)
     assert not list((tmp_path / "run").glob("ngspice.attempt*.log"))
 
