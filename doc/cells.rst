@@ -17,7 +17,7 @@
      - 2.055 V
      - 1.860 V
      - 10.91 mA
-     - 75.3 ps
+     - 74.8 ps
      - 6.4 Gbaud
    * - ss (3.0 V, 125 °C)
      - 2.221 V
@@ -25,7 +25,7 @@
      - 1.853 V
      - 1.669 V
      - 8.97 mA
-     - 97.5 ps
+     - 97.0 ps
      - 5 Gbaud
 
 .. list-table:: QDEC2: references it reads, switching, supply current, delay and highest rate
@@ -78,12 +78,15 @@
      - 21.8 uA
      - 3.30 mA
 
-.. list-table:: QTERM: source impedance at the pad, with QENC2
+.. list-table:: QTERM: source impedance at the pad, measured with QENC2 in each input state from 10 MHz to 1.25 GHz
    :header-rows: 1
 
    * - Corner
-     - Source impedance
+     - Least
+     - Greatest
    * - tt (3.3 V, 25 °C)
-     - 47.6 Ohm
+     - 44.5 Ohm
+     - 46.6 Ohm
    * - ss (3.0 V, 125 °C)
-     - 54.5 Ohm
+     - 52.0 Ohm
+     - 55.5 Ohm

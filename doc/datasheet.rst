@@ -8,7 +8,7 @@ The loop is specified at 2.5 Gbaud (5 Gb/s a pin) at the typical and the slow co
 Cells
 -----
 
-The tables give each cell's levels, current, delay and highest rate at the typical and the slow corner, from the benches of the sign-off run ``signoff run signoff/central.toml`` of 2026-12-21 on commit a35a054, written by ``make celltables``. The encoder's levels are measured at the pad, each with its own encoder, into an open line. The decoder reads the references of QREF, and its switching offset is the largest distance from a reference to the point where an output crosses 10 % or 90 % of its swing.
+The tables give each cell's levels, current, delay and highest rate at the typical and the slow corner, from the benches of the sign-off run ``signoff run signoff/central.toml`` of 2026-12-21 on commit 5dfaad4, written by ``make celltables``. QENC2's figures at ss come from ``signoff sim signoff/central.toml enc_tran --corner ss`` of 2026-12-21 on commit af5dadb, because the sign-off run's ladder at ss stopped on a time step before the bench ran such decks again with Gear integration. The encoder's levels are measured at the pad, each with its own encoder, into an open line. The decoder reads the references of QREF, and its switching offset is the largest distance from a reference to the point where an output crosses 10 % or 90 % of its swing. QTERM's source impedance is measured by the bench qterm_enc with the extracted QENC2 as its follower, biased from QREF's IREF0, in each of the four input states, with a unit AC current into the pad from 10 MHz to 1.25 GHz.
 
 .. include:: cells.rst
 
@@ -17,7 +17,7 @@ Decoder
 
 QDEC2 compares q against VR05, VR15 and VR25 in three comparators, restores constant levels for the partial results b01, b02 and b1 in three current switches, takes b0 as the minimum of b01 and b02 on two wired emitters against a half-current level, and drives B1 and B0 through followers at the binary ECL levels (VR05 plus and minus 0.1 V). It draws 5.6 mA at tt.
 
-The delay of a transition runs from q crossing the reference that sets the output's final value (VR15 for B1, the last reference passed for B0) to the output crossing VR05. The input moves between levels with 80 ps edges (20 % of a 2.5 Gbaud symbol), and each output drives 10 fF. The table gives the worst of the 12 level transitions, from the bench dec_tran of the sign-off run ``signoff run signoff/central.toml`` of 2026-12-21 on commit a35a054 on the extracted cell.
+The delay of a transition runs from q crossing the reference that sets the output's final value (VR15 for B1, the last reference passed for B0) to the output crossing VR05. The input moves between levels with 80 ps edges (20 % of a 2.5 Gbaud symbol), and each output drives 10 fF. The table gives the worst of the 12 level transitions, from the bench dec_tran of the sign-off run ``signoff run signoff/central.toml`` of 2026-12-21 on commit 5dfaad4 on the extracted cell.
 
 .. list-table:: QDEC2 delay over the 12 level transitions
    :header-rows: 1
@@ -47,9 +47,9 @@ Eight decoders on one QREF that switch together from q = 0 to q = 3 and back mov
 Encoder
 -------
 
-QENC2 drives the line through QTERM onto the transmitting pad. The delay of a transition runs from the later of the changing bits crossing VR05 to the pad crossing the middle of its old and new levels. The bits move with 80 ps edges, half a step either side of VR05. The pad carries a lumped model of the kit's sg13g2_IOPadAnalog (benches/pad_lumped.spice), which stands in for the kit's netlist in this bench because sign-off takes every subcircuit that a deck instantiates as a cell. tests/test_pad_model.py compares the two pads in AC and DC, and tests/test_encdelay.py times the transition q 2 to 1 again with the kit's own pad netlist and ngspice's measurement (82.0 ps against 75.3 ps at tt).
+QENC2 drives the line through QTERM onto the transmitting pad. The delay of a transition runs from the later of the changing bits crossing VR05 to the pad crossing the middle of its old and new levels. The bits move with 80 ps edges, half a step either side of VR05. The pad carries a lumped model of the kit's sg13g2_IOPadAnalog (benches/pad_lumped.spice), which stands in for the kit's netlist in this bench because sign-off takes every subcircuit that a deck instantiates as a cell. tests/test_pad_model.py compares the two pads in AC and DC, and tests/test_encdelay.py times the transition q 2 to 1 again with the kit's own pad netlist and ngspice's measurement (81.6 ps against 74.8 ps at tt).
 
-.. list-table:: QENC2 delay over the 12 level transitions (enc_tran, ``signoff run signoff/central.toml`` of 2026-12-21 on commit a35a054)
+.. list-table:: QENC2 delay over the 12 level transitions (enc_tran, ``signoff run signoff/central.toml`` of 2026-12-21 on commit 5dfaad4; ss from the ``signoff sim`` run on commit af5dadb)
    :header-rows: 1
 
    * - Corner
@@ -58,14 +58,14 @@ QENC2 drives the line through QTERM onto the transmitting pad. The delay of a tr
      - Worst falling pad
      - Limit
    * - tt (3.3 V, 25 °C)
-     - 75.3 ps (q 2 to 1, pad rising)
-     - 75.3 ps
-     - 70.2 ps
+     - 74.8 ps (q 2 to 1, pad rising)
+     - 74.8 ps
+     - 69.8 ps
      - 100 ps
    * - ss (3.0 V, 125 °C)
-     - 97.5 ps (q 2 to 1, pad rising)
-     - 97.5 ps
-     - 83.6 ps
+     - 97.0 ps (q 2 to 1, pad rising)
+     - 97.0 ps
+     - 83.1 ps
      - 100 ps
 
 Bias servos
@@ -75,7 +75,7 @@ QENC2 and QDEC2 each make their own VCS, the base line of every current source i
 
 The bench servo_kick holds QENC2 at q = 0 into QTERM and the lumped pad, and QDEC2 at VR15 + 0.1 V with 10 fF on each output, both on one QREF. It puts 2 fC into each VCS at 1 ns. The ring ratio is the peak-to-peak of VCS from 20 ns to 30 ns after the kick over its peak-to-peak in the first 10 ns, and the rows servo_ring_enc and servo_ring_dec hold it under 0.1 at all five corners.
 
-.. list-table:: VCS after a kick of 2 fC (servo_kick, ``signoff run signoff/central.toml`` of 2026-12-21 on commit a35a054)
+.. list-table:: VCS after a kick of 2 fC (servo_kick, ``signoff run signoff/central.toml`` of 2026-12-21 on commit 5dfaad4)
    :header-rows: 1
 
    * - Corner
@@ -116,7 +116,7 @@ Each rate comes from the ladder 0.5, 1, 1.6, 2, 2.5, 3.2, 4, 5, 6.4 and 8 Gbaud,
 
 For a cell alone, enc_tran and dec_tran run the ladder after their delays. QENC2 drives QTERM and the kit's pad, and ideal slicers read the pad against the references. QDEC2 reads an ideal four-level source stepping around its references.
 
-.. list-table:: Highest rate of each cell alone (``signoff run signoff/central.toml`` of 2026-12-21 on commit a35a054)
+.. list-table:: Highest rate of each cell alone (``signoff run signoff/central.toml`` of 2026-12-21 on commit 5dfaad4; QENC2 at ss from the ``signoff sim`` run on commit af5dadb)
    :header-rows: 1
 
    * - Corner
@@ -158,7 +158,7 @@ The bench loop_corner runs the target run at ff and cold too, where the bias ser
      - 0
      - 0.75 UI
 
-.. list-table:: Loop at 2.5 Gbaud, and its highest rate (bench loop of the sign-off run ``signoff run signoff/central.toml`` of 2026-12-21 on commit a35a054)
+.. list-table:: Loop at 2.5 Gbaud, and its highest rate (bench loop of the sign-off run ``signoff run signoff/central.toml`` of 2026-12-21 on commit 5dfaad4)
    :header-rows: 1
 
    * - Corner
@@ -170,30 +170,30 @@ The bench loop_corner runs the target run at ff and cold too, where the bias ser
      - Highest rate
    * - tt
      - 0
-     - 0.81 UI
+     - 0.75 UI
      - 0.81 UI
      - 0.75 UI
      - 0
      - 5 Gbaud
    * - ss
      - 0
-     - 0.63 UI
-     - 0.19 UI
-     - 0.50 UI
+     - 0.69 UI
+     - 0.38 UI
+     - 0.56 UI
      - 0
-     - 2.5 Gbaud
+     - 3.2 Gbaud
 
-The specification asks for no errors and an eye of at least 0.5 UI at 2.5 Gbaud, no errors with either offset, and a highest rate of at least 2.5 Gbaud. The offsets count errors only. With the transmitter's VCC 25 mV up at ss, the eye narrows to 0.19 UI without an error, because every level that QENC2 sends moves up with its own VCC while the receiver's references stay. Keep both ends of a link on one VCC.
+The specification asks for no errors and an eye of at least 0.5 UI at 2.5 Gbaud, no errors with either offset, and a highest rate of at least 2.5 Gbaud. The offsets count errors only. With the transmitter's VCC 25 mV up at ss, the eye narrows to 0.38 UI without an error, because every level that QENC2 sends moves up with its own VCC while the receiver's references stay. Keep both ends of a link on one VCC.
 
 .. figure:: eye_tt.svg
 
-   The receiving pad at 2.5 Gbaud at tt, folded over two symbols, with the receiver's VR05, VR15 and VR25. Drawn by ``make eyes`` (quad/eye.py) from the loop's run at the target rate in the sign-off run ``signoff run signoff/central.toml`` of 2026-12-21 on commit a35a054.
+   The receiving pad at 2.5 Gbaud at tt, folded over two symbols, with the receiver's VR05, VR15 and VR25. Drawn by ``make eyes`` (quad/eye.py) from the loop's run at the target rate in the sign-off run ``signoff run signoff/central.toml`` of 2026-12-21 on commit 5dfaad4.
 
 .. figure:: eye_ss.svg
 
    The same at ss.
 
-Each rung is one ngspice run of 135 symbols (8 before the first compared symbol, then a whole PRBS7 period) at five time steps a symbol. When ngspice finds no operating point, the bench runs the deck again with gminfactor 4 and then 1.5, because KLU's gmin stepping can end in NaN on the arrays beside the kit's pad netlist. In the sign-off run ``signoff run signoff/central.toml`` of 2026-12-21 on commit a35a054, both offset runs at tt needed the first of these. The target run with the kit's pads took 218 s at tt and 162 s at ss, an offset run, with two arrays, about 390 s at tt after the failed first attempt and 265 s at ss, and a rung of the ladder from 323 s at 0.5 Gbaud down to 74 s at 6.4 Gbaud at tt. Each run had one core of a machine that ran five other simulations beside it.
+Each rung is one ngspice run of 135 symbols (8 before the first compared symbol, then a whole PRBS7 period) at five time steps a symbol. When ngspice finds no operating point, the bench runs the deck again with gminfactor 4 and then 1.5, because KLU's gmin stepping can end in NaN on the arrays beside the kit's pad netlist. In the sign-off run ``signoff run signoff/central.toml`` of 2026-12-21 on commit 5dfaad4, both offset runs at tt needed the first of these. The target run with the kit's pads took 225 s at tt and 141 s at ss, an offset run, with two arrays, about 370 s at tt after the failed first attempt and 255 s at ss, and a rung of the ladder from 273 s at 0.5 Gbaud down to 66 s at 6.4 Gbaud at tt. Each run had one core of a machine that ran six other simulations beside it.
 
 Two chips at different temperatures
 -----------------------------------
@@ -486,7 +486,7 @@ The bounce is the peak-to-peak of the chip's VCC and VEE from the first compared
 
 The bounce does not cancel at the receiver. The references follow VCC at once, while the level at the receiving pad was set by the transmitter's VCC one flight time earlier and is carried against the board's ground. With 64 wires each, where the supply is nearly ideal, the bench gives the loop's own eye at ss (0.56 UI).
 
-Sign-off holds a group to four VCC and four VEE bond wires (rows bounce_errors and bounce_eye). It runs the bench at ss only, where the loop's eye is smallest, because CI has time for one corner of it. The cells as drawn do not meet that budget: in the sign-off run ``signoff run signoff/central.toml`` of 2026-12-21 on commit a35a054, VCC bounces 314 mV and VEE 141 mV at ss, the link makes 5 errors and leaves no eye, and both rows are listed in signoff/pending. Of the counts run without decoupling, only 32 and 64 wires each give an eye of 0.5 UI or more at ss.
+Sign-off holds a group to four VCC and four VEE bond wires (rows bounce_errors and bounce_eye). It runs the bench at ss only, where the loop's eye is smallest, because CI has time for one corner of it. The cells as drawn do not meet that budget: in the sign-off run ``signoff run signoff/central.toml`` of 2026-12-21 on commit 5dfaad4, VCC bounces 321 mV and VEE 142 mV at ss, the link makes 4 errors and leaves no eye, and both rows are listed in signoff/pending. Of the counts run without decoupling, only 32 and 64 wires each give an eye of 0.5 UI or more at ss.
 
 A capacitor from VCC to VEE on the chip does not remove the bounce. It makes VEE move with VCC, so the current is shared between both sets of bond wires, and it forms a resonant circuit with them. The runs below add an ideal capacitor (``--decoupling`` in pF, same date and tree). A capacitor of 100 pF made the link worse than none. Only 16 wires each with 1 nF held the loop's own eye at both corners. 1 nF of cap_cmim (1.5 fF/um²) takes 0.67 mm², about four times the group's row of 17 columns of 80 um by 130 um.
 
@@ -578,7 +578,7 @@ A capacitor from VCC to VEE on the chip does not remove the bounce. It makes VEE
      - 0
      - 0.56 UI
 
-Two checks back these figures. The runs of one wire at tt and four at ss were repeated with ten time steps a symbol in place of five, and gave the same errors and eyes with the bounce within 1 mV. tests/test_bounce.py steps one extracted link from q = 3 to q = 0 on one VCC bond wire at tt, and VCC dips by 82.6 mV against 80.7 mV by hand (1 nH times the 587 mV step over QTERM's 40.9 Ohm and the 50 Ohm line, in the 80 ps edge of the bits).
+Two checks back these figures. The runs of one wire at tt and four at ss were repeated with ten time steps a symbol in place of five, and gave the same errors and eyes with the bounce within 1 mV. tests/test_bounce.py steps one extracted link from q = 3 to q = 0 on one VCC bond wire at tt, and VCC dips by 83.7 mV against 82.9 mV by hand (1 nH times the 587 mV step over QTERM's 38.5 Ohm and the 50 Ohm line, in the 80 ps edge of the bits).
 
 Current density
 ---------------
@@ -641,7 +641,7 @@ ngspice 45 stops a transient through the kit's digital pads in their ESD diodes,
      - 49,200 um² (two pads, QENC2, QTERM, QDEC2 and a quarter of QREF)
      - 57,600 um²
    * - Rate of a pin
-     - 5 Gb/s at the specified 2.5 Gbaud; the loop passes up to 5 Gbaud at tt and 2.5 Gbaud at ss
+     - 5 Gb/s at the specified 2.5 Gbaud; the loop passes up to 5 Gbaud at tt and 3.2 Gbaud at ss
      - about 1 Gb/s (estimate from Liberty)
    * - Energy a bit
      - 11.2 pJ at 5 Gb/s, 5.6 pJ at 10 Gb/s
@@ -688,8 +688,8 @@ With Q at VCC the input transistors saturate against their cascodes, and the 150
      - Current in each follower emitter
      - Limit
    * - ff (3.6 V, -40 °C)
-     - 43.2 mA
-     - 3.09 mA
+     - 44.9 mA
+     - 3.18 mA
      - 3 mA an emitter
 
 The follower's limit transistor holds the short-circuit current near the emitter limit but not under it, and the pad's Metal2 carries about 11 mA, so a short to VEE is outside the absolute range. This miss is listed in signoff/pending.

@@ -122,6 +122,11 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - Both VCS servos rang on, and the loop failed at ff and cold.
      - RZ and CCOMP from VO to VEE.
      - servo_kick at five corners, loop_corner at ff and cold.
+   * - QTERM sized against a fixture
+     - minor
+     - With QENC2's own follower, the source impedance reached 58.2 Ohm at ss.
+     - R1 is 38.5 Ohm.
+     - qterm_enc in all four states at tt and ss.
 
 Cases from the second review
 ----------------------------
@@ -146,7 +151,7 @@ These cases were found by reading the fixed plan and the specification against e
      - tests/test_temperature_offset.py puts the extracted QENC2 on its own QREF at 25 °C and the receiving QREF at 85 °C. The q = 0 level then stands 51.8 mV above VR05, against 99.4 mV at one temperature, which is under the 70 mV that enc_margin asks. The test stays in as an expected failure. The margin is now budgeted. The bench temp_diff sweeps two QARRAY copies, each in its own ngspice run, from -40 °C to 125 °C, with equal VCC and with the transmitter's VCC 25 mV above and below, and finds the largest difference that keeps every level 70 mV from the references. At tt it is 25 K anywhere in the range and 30 K with one chip at 25 °C (``signoff sim`` of 2026-12-21). The datasheet states 25 K at equal VCC, and the row temp_diff holds it at tt. With the 25 mV offset no difference holds over the range (66.0 mV with both chips at 125 °C), and only 0 K with one chip at 25 °C. At ss a single chip has 68.5 mV at -40 °C, so no difference holds over the range there. Both stay listed in signoff/pending.
    * - 4\. QTERM cannot keep the follower's short-circuit current under the emitter limit.
      - still open, listed
-     - QTERM's resistance is fixed by the 50 Ohm match at about 41 Ohm, so the limit belongs in QENC2's follower. QENC2 has a limit transistor (QLIM) that pulls the summing node down once the follower current drops FC a VBE under its base. tests/test_short_circuit.py shorts the pad to VEE at ff with the extracted QENC2: 43.2 mA flows into the short, 3.09 mA an emitter against 3 mA, because QLIM saturates and the collector resistor cannot grow without breaking the follower's Vcb. The test stays in as an expected failure.
+     - QTERM's resistance is fixed by the 50 Ohm match at about 38.5 Ohm, so the limit belongs in QENC2's follower. QENC2 has a limit transistor (QLIM) that pulls the summing node down once the follower current drops FC a VBE under its base. tests/test_short_circuit.py shorts the pad to VEE at ff with the extracted QENC2: 44.9 mA flows into the short, 3.18 mA an emitter against 3 mA, because QLIM saturates and the collector resistor cannot grow without breaking the follower's Vcb. The test stays in as an expected failure.
    * - 5\. A single QTAP cannot feed a full group within the 10 mV VCC drop.
      - closed
      - The case held: from one QTAP at the QREF end, the group bench (rail resistance read from the built layouts, the cells' own currents of about 136 mA) measured 19.7 mV at tt and 16.3 mV at ss (``signoff sim`` at commit 7a5295c), against a hand calculation of about 22 mV. The group is now fed from a QTAP at each end, with each QTAP's strap resistance read from its layout, and VEE is tied to the core grid at both ends and at the middle of the row. The group bench then gives a VCC drop of 5.1 mV and a VEE rise of 5.8 mV at tt, 4.2 mV and 4.8 mV at ss. The datasheet states the feed as a placement rule.
