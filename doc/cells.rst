@@ -64,19 +64,19 @@
      - VR15
      - VR25
      - Each IREF line
-     - Current, lines loaded
+     - Current, IREF lines loaded
    * - tt (3.3 V, 25 °C)
      - 2.347 V
      - 2.154 V
      - 1.960 V
      - 25.1 uA
-     - 3.79 mA
+     - 2.77 mA
    * - ss (3.0 V, 125 °C)
      - 2.130 V
      - 1.945 V
      - 1.757 V
      - 21.8 uA
-     - 3.30 mA
+     - 2.28 mA
 
 .. list-table:: QTERM: source impedance at the pad, measured with QENC2 in each input state from 10 MHz to 1.25 GHz
    :header-rows: 1

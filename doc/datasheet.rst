@@ -351,7 +351,7 @@ With both encoders drawn on IREF0 (the planted fault qarray2_iref_shared, which 
 Headroom
 --------
 
-Every npn13G2 that conducts 10 uA or more stays under 1.5 V Vce and above -0.3 V Vcb (0.3 V forward) at five corners: tt, ss, ff, hot (3.6 V, 125 °C, bcs) and cold (3.0 V, -40 °C, wcs). Hot gives the largest Vce, because VBE is lowest there, and cold the least headroom. The paper asks for more, a collector never below its base, and the last column shows where the cells give that up. The table comes from the headroom bench of the sign-off run of 2026-12-20 (QREF, QENC2 in its four input states into QTERM, QDEC2 at its four levels, with and without the reference lines loaded), and is written by ``make stacks``.
+At the DC operating point of each input state, every npn13G2 that conducts 10 uA or more stays under 1.5 V Vce and above -0.3 V Vcb (0.3 V forward) at five corners: tt, ss, ff, hot (3.6 V, 125 °C, bcs) and cold (3.0 V, -40 °C, wcs). The headroom bench measures only these operating points. While QENC2 switches, its weighted-switch transistors exceed 1.5 V Vce for tens of picoseconds at each edge, at ss as well. Hot gives the largest Vce, because VBE is lowest there, and cold the least headroom. The paper asks for more, a collector never below its base, and the last column shows where the cells give that up. The table comes from the headroom bench of the sign-off run of 2026-12-20 (QREF, QENC2 in its four input states into QTERM, QDEC2 at its four levels, with and without the reference lines loaded), and is written by ``make stacks``.
 
 .. include:: stacks.rst
 
@@ -626,7 +626,7 @@ Against the kit's pads
 
 The table compares one direction of a two-bit link on the central cells with the same two bits on the kit's digital pads (two sg13g2_IOPadOut16mA at the transmitter and two sg13g2_IOPadIn at the receiver). Areas are LEF sizes. QREF is counted as an eighth at each end, since one serves a group of eight links.
 
-ngspice 45 stops a transient through the kit's digital pads in their ESD diodes, so their rate and energy are estimates from the kit's Liberty (sg13g2_io, typ and slow) at an input slew of 0.1 ns into 3 pF, the table point nearest to the 4 pF of the board trace. Into 3 pF the output pad takes 0.94 ns to rise at tt (1.43 ns at ss), so a bit can't be much shorter than 1 ns. Each rising and falling edge pair takes 6.1 pJ and 12.1 pJ inside the pad and 32.7 pJ to charge and discharge 3 pF at 3.3 V, which gives 12.7 pJ a bit for random data, where a quarter of the bits carry such a pair. The link's energy is its supply current at tt (QENC2 10.9 mA, QDEC2 5.64 mA and an eighth of QREF's 3.79 mA) at 3.3 V, which flows whatever the data.
+ngspice 45 stops a transient through the kit's digital pads in their ESD diodes, so their rate and energy are estimates from the kit's Liberty (sg13g2_io, typ and slow) at an input slew of 0.1 ns into 3 pF, the table point nearest to the 4 pF of the board trace. Into 3 pF the output pad takes 0.94 ns to rise at tt (1.43 ns at ss), so a bit can't be much shorter than 1 ns. Each rising and falling edge pair takes 6.1 pJ and 12.1 pJ inside the pad and 32.7 pJ to charge and discharge 3 pF at 3.3 V, which gives 12.7 pJ a bit for random data, where a quarter of the bits carry such a pair. The link's energy is its supply current at tt from the cell tables above (QENC2 10.9 mA, QDEC2 5.64 mA and an eighth of QREF's own 2.77 mA) at 3.3 V, which flows whatever the data.
 
 .. list-table:: Two bits in one direction at tt
    :header-rows: 1
@@ -644,7 +644,7 @@ ngspice 45 stops a transient through the kit's digital pads in their ESD diodes,
      - 5 Gb/s at the specified 2.5 Gbaud; the loop passes up to 5 Gbaud at tt and 3.2 Gbaud at ss
      - about 1 Gb/s (estimate from Liberty)
    * - Energy a bit
-     - 11.2 pJ at 5 Gb/s, 5.6 pJ at 10 Gb/s
+     - 11.1 pJ at 5 Gb/s, 5.6 pJ at 10 Gb/s
      - about 12.7 pJ with random data (estimate from Liberty)
 
 Pad limits

@@ -8,7 +8,8 @@ from pathlib import Path
 
 CORNERS = {"tt": "tt (3.3 V, 25 °C)", "ss": "ss (3.0 V, 125 °C)"}
 
-# Figure, how several printed values of it combine, and the bench that prints it
+# Figure, how several printed values of it combine, and the bench that prints it. The qref bench prints
+# QREF's own current first, and then with 0.34 mA drawn from each reference line by ideal sinks.
 TABLES = {
     "QENC2": {
         "title": "QENC2 with QTERM: levels at the pad, supply current, delay and highest rate",
@@ -36,7 +37,7 @@ TABLES = {
                     ("VR15", "qref", "vr15_v", "single", "{:.3f} V"),
                     ("VR25", "qref", "vr25_v", "single", "{:.3f} V"),
                     ("Each IREF line", "qref", "iref_ua", "single", "{:.1f} uA"),
-                    ("Current, lines loaded", "qref", "icc_ma", "max", "{:.2f} mA")],
+                    ("Current, IREF lines loaded", "qref", "icc_ma", "first", "{:.2f} mA")],
     },
     "QTERM": {
         "title": "QTERM: source impedance at the pad, measured with QENC2 in each input state from 10 MHz to 1.25 GHz",
@@ -84,6 +85,8 @@ def combine(values, rule, where):
         return max(values)
     if rule == "min":
         return min(values)
+    if rule == "first":
+        return values[0]
     if len(set(values)) != 1:
         raise TableError(f"{where} was printed {len(values)} times with different values")
     return values[0]

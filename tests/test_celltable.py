@@ -47,6 +47,14 @@ def test_largest_current_in_either_order(tmp_path, order):
     assert celltable.value(run, "qref", "tt", "icc_ma", "max") == 3.79
 
 
+@pytest.mark.parametrize("order, first", [("icc_ma = 2.77\nicc_ma = 3.79\n", 2.77), ("icc_ma = 3.79\nicc_ma = 2.77\n", 3.79)])
+def test_qref_current_is_the_first_printed(tmp_path, order, first):
+    text = PRINTED["qref"].replace("icc_ma = 2.77\nicc_ma = 3.79\n", order)
+    run = write_run(tmp_path, {("qref", "tt"): text})
+    assert celltable.value(run, "qref", "tt", "icc_ma", "first") == first
+    assert f"{first:.2f} mA" in celltable.rst(run)
+
+
 @pytest.mark.parametrize("order", ["zout_ohm = 52.0\nzout_ohm = 55.5\n", "zout_ohm = 55.5\nzout_ohm = 52.0\n"])
 def test_least_and_greatest_impedance_in_either_order(tmp_path, order):
     run = write_run(tmp_path, {("qterm_enc", "ss"): order})
