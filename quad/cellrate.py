@@ -63,7 +63,8 @@ def deck(head, body, columns, rate_gbaud, options=()):
 
 
 # With the default reltol, either cell alone can stop at ss with 'Timestep too small' in QREF's QR25 at
-# 0.5 Gbaud, on a quiet line; a tighter reltol runs through
+# 0.5 Gbaud, on a quiet line. A tighter reltol runs through, and quad/loop.py runs a deck that still stops
+# (QENC2's QLIM at 190 ns, with QTERM at 38.5 Ohm) again with Gear integration.
 BODIES = {"dec": (decoder_body, ["option reltol=1e-4"]), "enc": (encoder_body, ["option reltol=1e-4"])}
 
 

@@ -25,8 +25,8 @@ DRIVER_OHM = 50.0
 # gmin factor reaches the same operating point (1.860662 V on the receiving pad of one such deck)
 NO_OPERATING_POINT = "The operating point could not be simulated"
 OPERATING_POINT_RETRIES = ("option gminfactor=4", "option gminfactor=1.5")
-# A transient beside the kit's pad netlist can stop on 'Timestep too small' in one device on a quiet
-# stretch of the pattern; Gear integration runs through it
+# A transient beside the kit's pad netlist can stop on 'Timestep too small' in one device (QREF's QR25 or
+# QENC2's QLIM in the encoder's 0.5 Gbaud rung at ss); Gear integration runs through it
 TIME_STEP_TOO_SMALL = "TRAN:  Timestep too small"
 TIME_STEP_RETRY = "option method=gear"
 VDD_CORE = 1.2
