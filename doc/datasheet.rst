@@ -181,7 +181,9 @@ The bench loop_corner runs the target run at ff and cold too, where the bias ser
      - 0.38 UI
      - 0.56 UI
      - 0
-     - 3.2 Gbaud
+     - 2.5 Gbaud
+
+At ss the 3.2 Gbaud rung is error-free, but its window falls under 0.5 of a symbol with a time step finer than the bench's fifth of a symbol.
 
 The specification asks for no errors and an eye of at least 0.5 UI at 2.5 Gbaud, no errors with either offset, and a highest rate of at least 2.5 Gbaud. The offsets count errors only. With the transmitter's VCC 25 mV up at ss, the eye narrows to 0.38 UI without an error, because every level that QENC2 sends moves up with its own VCC while the receiver's references stay. Keep both ends of a link on one VCC.
 
@@ -641,7 +643,7 @@ ngspice 45 stops a transient through the kit's digital pads in their ESD diodes,
      - 49,200 um² (two pads, QENC2, QTERM, QDEC2 and a quarter of QREF)
      - 57,600 um²
    * - Rate of a pin
-     - 5 Gb/s at the specified 2.5 Gbaud; the loop passes up to 5 Gbaud at tt and 3.2 Gbaud at ss
+     - 5 Gb/s at the specified 2.5 Gbaud; the loop passes up to 5 Gbaud at tt and 2.5 Gbaud at ss
      - about 1 Gb/s (estimate from Liberty)
    * - Energy a bit
      - 11.1 pJ at 5 Gb/s, 5.6 pJ at 10 Gb/s

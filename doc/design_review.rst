@@ -127,6 +127,11 @@ The plan of the interface was checked for three kinds of failure: ordinary opera
      - With QENC2's own follower, the source impedance reached 58.2 Ohm at ss.
      - R1 is 38.5 Ohm.
      - qterm_enc in all four states at tt and ss.
+   * - Loop rate read at a coarse time step
+     - minor
+     - At ss, 3.2 Gbaud's window is 8/16 of a symbol at five steps a symbol, 7/16 at twenty to a hundred.
+     - The datasheet gives 2.5 Gbaud at ss.
+     - loop_rate (at least 2.5 Gbaud).
 
 Cases from the second review
 ----------------------------
