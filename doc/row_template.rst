@@ -34,7 +34,7 @@ Place of the npn13G2
 
 The smallest npn13G2 that the PCell draws (Nx = 1) measures as follows, from its origin at the emitter's centre. Each further emitter (Nx) adds 1.85 um of width.
 
-.. list-table:: npn13G2 with Nx = 1, drawn by the kit's SG13_dev library
+.. list-table:: npn13G2 with Nx = 1, and its Metal1 from Nx = 2, drawn by the kit's SG13_dev library
    :header-rows: 1
 
    * - Layer
@@ -57,8 +57,12 @@ The smallest npn13G2 that the PCell draws (Nx = 1) measures as follows, from its
      - 1.95 um
      - 2.51 um
      - -1.26 um to +1.25 um
+   * - Metal1 from Nx = 2 (a collector strip 0.44 um tall)
+     - 3.80 um at Nx = 2
+     - 2.72 um
+     - -1.26 um to +1.46 um
 
-The npn13G2's Metal1 must stand between two rails, since a followpin crosses every rail position, and the device then reaches 3.3 um past its row on both sides. A cell therefore needs three rows. With the emitter at the middle row's centre (5.67 um) the Metal1 keeps 0.41 um from the VDD rail and 0.42 um from the VSS rail, and the outline spans 2.34 um to 9.45 um.
+The npn13G2's Metal1 must stand between two rails, since a followpin crosses every rail position, and the device then reaches 3.3 um past its row on both sides. A cell therefore needs three rows. With the emitter at the middle row's centre (5.67 um) the Metal1 of Nx = 1 keeps 0.41 um from the VDD rail below and 0.42 um from the VSS rail above, and the outline spans 2.34 um to 9.45 um. From Nx = 2 the collector strip would come 0.21 um under the VSS rail, and a rail is a line wider than 0.3 um, beside which Metal1 keeps 0.22 um over a run of more than 1 um (M1.e). Such a device therefore stands 0.01 um lower, with its emitter at 5.66 um: its Metal1 keeps 0.40 um from the VDD rail and 0.22 um from the VSS rail, and the outline spans 2.33 um to 9.44 um. ``RowCell.emitter_height`` works this height out from the PCell's Metal1, and the layout script stops where no height keeps 0.22 um from both rails.
 
 The width is set at the sides. A kit cell's NWell reaches 0.24 um into its neighbour, at any height within 2.03 um of a VDD rail, and an NWell must stay 1.21 um from TRANS (npnG2.d.NWell). TRANS must therefore stand 1.45 um from each side, and a cell that holds one npn13G2 is at least 7.80 um wide, which is 17 sites (8.16 um). The cell tests/cases/rowtest/npnfit.py checks this: at 17 sites it passes drc, abutment and lef, and at 16 sites (7.68 um) abutment finds 21 places where a neighbour's NWell comes within 1.21 um of TRANS (``signoff run`` with ``--only drc,abutment,lef`` on a scratch configuration of each cell, 2026-12-21).
 
@@ -110,9 +114,9 @@ A layout script creates ``RowCell(name, sites)``, places its devices, wires them
    * - Call
      - Places
    * - ``npn(x)``
-     - one npn13G2 with its emitter centred in the middle row
+     - one npn13G2 in the middle row, its emitter at the row's centre or as little lower as M1.e asks (``emitter_height``)
    * - ``npn_row(counts)``
-     - npn13G2 devices side by side from the left side, TRANS 1.45 um from the side and neighbours sharing one substrate ring (TRANS 0.9 um apart). ``npn_row_width(counts)`` in quad/rowplan.py gives the width that they need, and ``sites_for`` the sites
+     - npn13G2 devices side by side from the left side, all at the height that the largest of them needs, TRANS 1.45 um from the side and neighbours sharing one substrate ring (TRANS 0.9 um apart). ``npn_row_width(counts)`` in quad/rowplan.py gives the width that they need, and ``sites_for`` the sites
    * - ``resistor(model, w, l, left, bottom)``
      - an rppd or rhigh lying along the row with its EXTBlock from (left, bottom), and returns its two heads
    * - ``base_pad(device, left, right)``

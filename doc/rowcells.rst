@@ -129,8 +129,8 @@ The npn13G2 row sets the width. Each TRANS keeps 1.45 um from the sides, as the 
 
 The resistors fit in two bands along the rows, so they add no width:
 
-- Under the npn row, their EXTBlock runs from 0.55 um, 0.35 um over the VSS tie, to 1.95 um, 0.31 um under the npn13G2's pSD (EXTB.c). Every resistor 1 um wide stands here (RT, the loads, RA) and, in the OR, RB.
-- Over the npn row, their EXTBlock starts 0.31 um over the npn13G2's pSD, at 9.76 um, and a resistor up to 0.8 um wide keeps its poly and pSD under the NWell that the VDD rail at 11.34 um carries from 10.95 um. The follower pull-downs stand here and, in the buffer, RB.
+- Under the npn row, their EXTBlock runs from 0.55 um, 0.35 um over the VSS tie, to 1.95 um, 0.38 um under the npn13G2's pSD (EXTB.c asks for 0.31 um). Every resistor 1 um wide stands here (RT, the loads, RA) and, in the OR, RB.
+- Over the npn row, their EXTBlock starts at 9.76 um, 0.32 um over the npn13G2's pSD, and a resistor up to 0.8 um wide keeps its poly and pSD under the NWell that the VDD rail at 11.34 um carries from 10.95 um. The follower pull-downs stand here and, in the buffer, RB.
 
 .. list-table:: Wiring
    :header-rows: 1

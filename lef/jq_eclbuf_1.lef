@@ -14,7 +14,7 @@ MACRO jq_eclbuf_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 10.405 2.300 10.845 4.645 ;
+        RECT 10.405 2.300 10.845 4.635 ;
     END
   END A
   PIN X
@@ -22,7 +22,7 @@ MACRO jq_eclbuf_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 35.380 6.440 36.180 9.980 ;
+        RECT 35.380 6.430 36.180 9.980 ;
     END
   END X
   PIN VR05
@@ -79,68 +79,68 @@ MACRO jq_eclbuf_1
     LAYER Metal1 ;
       RECT 0.600 9.980 0.860 10.440 ;
       RECT 0.700 0.770 1.480 1.730 ;
-      RECT 2.925 4.410 4.875 4.650 ;
-      RECT 2.975 6.680 4.825 6.920 ;
-      RECT 3.550 4.885 4.250 6.440 ;
-      RECT 8.725 4.410 12.525 4.650 ;
-      RECT 8.775 6.690 12.475 7.130 ;
-      RECT 9.350 4.885 10.050 6.440 ;
-      RECT 11.200 4.885 11.900 6.440 ;
+      RECT 2.925 4.400 4.875 4.640 ;
+      RECT 2.975 6.670 4.825 6.910 ;
+      RECT 3.550 4.875 4.250 6.430 ;
+      RECT 8.725 4.400 12.525 4.640 ;
+      RECT 8.775 6.680 12.475 7.120 ;
+      RECT 9.350 4.875 10.050 6.430 ;
+      RECT 11.200 4.875 11.900 6.430 ;
       RECT 12.960 9.980 14.220 10.740 ;
       RECT 15.740 0.770 16.040 1.730 ;
-      RECT 16.375 4.410 20.175 4.650 ;
-      RECT 16.425 6.690 20.125 7.130 ;
-      RECT 17.000 4.885 17.700 6.440 ;
-      RECT 18.850 4.885 19.550 6.440 ;
-      RECT 24.025 4.410 25.975 4.650 ;
-      RECT 24.075 6.680 25.925 6.920 ;
+      RECT 16.375 4.400 20.175 4.640 ;
+      RECT 16.425 6.680 20.125 7.120 ;
+      RECT 17.000 4.875 17.700 6.430 ;
+      RECT 18.850 4.875 19.550 6.430 ;
+      RECT 24.025 4.400 25.975 4.640 ;
+      RECT 24.075 6.670 25.925 6.910 ;
       RECT 24.500 0.770 24.760 1.730 ;
-      RECT 24.650 4.885 25.350 6.440 ;
+      RECT 24.650 4.875 25.350 6.430 ;
       RECT 26.230 0.770 26.490 1.730 ;
       RECT 27.580 0.770 27.880 1.730 ;
-      RECT 29.825 4.410 33.625 4.650 ;
-      RECT 29.875 6.690 33.575 7.130 ;
-      RECT 30.450 4.885 31.150 6.440 ;
+      RECT 29.825 4.400 33.625 4.640 ;
+      RECT 29.875 6.680 33.575 7.120 ;
+      RECT 30.450 4.875 31.150 6.430 ;
       RECT 30.940 0.770 31.240 1.730 ;
-      RECT 32.300 4.885 33.000 6.440 ;
+      RECT 32.300 4.875 33.000 6.430 ;
       RECT 35.380 9.980 36.180 10.740 ;
     LAYER Metal2 ;
       RECT 0.600 4.200 0.860 10.440 ;
       RECT 0.700 0.770 1.480 1.450 ;
-      RECT 2.925 4.405 4.875 4.645 ;
-      RECT 2.975 4.885 5.055 6.440 ;
-      RECT 3.380 6.680 4.420 6.920 ;
-      RECT 5.055 4.885 5.605 7.130 ;
-      RECT 5.605 6.690 12.475 7.130 ;
-      RECT 8.775 4.885 20.125 6.440 ;
-      RECT 10.105 4.405 10.405 4.645 ;
-      RECT 10.845 4.405 11.145 4.645 ;
+      RECT 2.925 4.395 4.875 4.635 ;
+      RECT 2.975 4.875 5.055 6.430 ;
+      RECT 3.380 6.670 4.420 6.910 ;
+      RECT 5.055 4.875 5.605 7.120 ;
+      RECT 5.605 6.680 12.475 7.120 ;
+      RECT 8.775 4.875 20.125 6.430 ;
+      RECT 10.105 4.395 10.405 4.635 ;
+      RECT 10.845 4.395 11.145 4.635 ;
       RECT 13.060 9.980 14.100 10.740 ;
-      RECT 15.740 0.770 16.180 4.885 ;
-      RECT 16.425 6.690 23.200 7.130 ;
+      RECT 15.740 0.770 16.180 4.875 ;
+      RECT 16.425 6.680 23.200 7.120 ;
       RECT 17.900 1.740 18.700 2.040 ;
-      RECT 17.900 4.405 18.700 4.645 ;
-      RECT 18.150 2.040 18.450 4.405 ;
-      RECT 23.200 4.885 23.700 7.130 ;
-      RECT 23.700 4.885 25.925 6.440 ;
-      RECT 24.025 4.405 25.975 4.645 ;
-      RECT 24.075 6.680 28.020 7.130 ;
-      RECT 24.500 0.770 24.760 4.405 ;
+      RECT 17.900 4.395 18.700 4.635 ;
+      RECT 18.150 2.040 18.450 4.395 ;
+      RECT 23.200 4.875 23.700 7.120 ;
+      RECT 23.700 4.875 25.925 6.430 ;
+      RECT 24.025 4.395 25.975 4.635 ;
+      RECT 24.075 6.670 28.020 7.120 ;
+      RECT 24.500 0.770 24.760 4.395 ;
       RECT 26.080 0.770 26.640 3.240 ;
-      RECT 27.580 0.770 28.020 6.680 ;
-      RECT 28.020 4.405 30.925 4.645 ;
-      RECT 29.875 4.885 36.180 6.440 ;
-      RECT 30.300 6.690 31.340 7.130 ;
+      RECT 27.580 0.770 28.020 6.670 ;
+      RECT 28.020 4.395 30.925 4.635 ;
+      RECT 29.875 4.875 36.180 6.430 ;
+      RECT 30.300 6.680 31.340 7.120 ;
       RECT 30.940 0.770 31.240 1.730 ;
       RECT 35.380 9.980 36.180 10.740 ;
     LAYER Metal3 ;
       RECT 0.600 4.200 25.975 4.650 ;
       RECT 0.700 0.770 1.480 1.450 ;
-      RECT 3.380 6.680 4.420 6.920 ;
+      RECT 3.380 6.670 4.420 6.910 ;
       RECT 13.060 9.980 14.100 10.740 ;
       RECT 17.900 1.740 18.700 2.040 ;
       RECT 26.080 2.360 26.640 3.240 ;
-      RECT 30.300 6.690 31.340 7.130 ;
+      RECT 30.300 6.680 31.340 7.120 ;
       RECT 30.940 0.770 31.240 1.730 ;
     LAYER Metal4 ;
       RECT 0.700 0.770 1.480 1.450 ;

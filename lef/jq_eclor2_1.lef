@@ -14,7 +14,7 @@ MACRO jq_eclor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 18.055 2.300 18.495 4.645 ;
+        RECT 18.055 2.300 18.495 4.635 ;
     END
   END A
   PIN B
@@ -22,7 +22,7 @@ MACRO jq_eclor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 25.705 2.300 26.145 4.645 ;
+        RECT 25.705 2.300 26.145 4.635 ;
     END
   END B
   PIN X
@@ -30,7 +30,7 @@ MACRO jq_eclor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 52.680 6.440 53.480 9.980 ;
+        RECT 52.680 6.430 53.480 9.980 ;
     END
   END X
   PIN Y
@@ -38,7 +38,7 @@ MACRO jq_eclor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.280 6.440 1.080 9.980 ;
+        RECT 0.280 6.430 1.080 9.980 ;
     END
   END Y
   PIN VR05
@@ -94,87 +94,87 @@ MACRO jq_eclor2_1
   OBS
     LAYER Metal1 ;
       RECT 0.280 9.980 1.080 10.740 ;
-      RECT 2.925 4.410 6.725 4.650 ;
-      RECT 2.975 6.690 6.675 7.130 ;
-      RECT 3.550 4.885 4.250 6.440 ;
+      RECT 2.925 4.400 6.725 4.640 ;
+      RECT 2.975 6.680 6.675 7.120 ;
+      RECT 3.550 4.875 4.250 6.430 ;
       RECT 4.940 0.770 5.240 1.730 ;
-      RECT 5.400 4.885 6.100 6.440 ;
+      RECT 5.400 4.875 6.100 6.430 ;
       RECT 8.300 0.770 8.600 1.730 ;
       RECT 9.400 0.770 9.660 1.730 ;
-      RECT 10.575 4.410 12.525 4.650 ;
-      RECT 10.625 6.680 12.475 6.920 ;
+      RECT 10.575 4.400 12.525 4.640 ;
+      RECT 10.625 6.670 12.475 6.910 ;
       RECT 11.130 0.770 11.390 1.730 ;
-      RECT 11.200 4.885 11.900 6.440 ;
+      RECT 11.200 4.875 11.900 6.430 ;
       RECT 14.260 0.770 15.040 1.730 ;
-      RECT 16.375 4.410 20.175 4.650 ;
-      RECT 16.425 6.690 20.125 7.130 ;
-      RECT 17.000 4.885 17.700 6.440 ;
-      RECT 18.850 4.885 19.550 6.440 ;
+      RECT 16.375 4.400 20.175 4.640 ;
+      RECT 16.425 6.680 20.125 7.120 ;
+      RECT 17.000 4.875 17.700 6.430 ;
+      RECT 18.850 4.875 19.550 6.430 ;
       RECT 22.240 9.980 23.040 10.740 ;
-      RECT 24.025 4.410 27.825 4.650 ;
-      RECT 24.075 6.690 27.775 7.130 ;
-      RECT 24.650 4.885 25.350 6.440 ;
-      RECT 26.500 4.885 27.200 6.440 ;
+      RECT 24.025 4.400 27.825 4.640 ;
+      RECT 24.075 6.680 27.775 7.120 ;
+      RECT 24.650 4.875 25.350 6.430 ;
+      RECT 26.500 4.875 27.200 6.430 ;
       RECT 29.300 0.770 29.600 1.730 ;
       RECT 30.200 0.770 30.760 1.230 ;
       RECT 30.500 9.980 31.540 10.740 ;
-      RECT 31.675 4.410 37.325 4.650 ;
-      RECT 31.725 6.690 37.275 7.130 ;
-      RECT 32.300 4.885 33.000 6.440 ;
-      RECT 34.150 4.885 34.850 6.440 ;
-      RECT 36.000 4.885 36.700 6.440 ;
-      RECT 41.175 4.410 43.125 4.650 ;
-      RECT 41.225 6.680 43.075 6.920 ;
-      RECT 41.800 4.885 42.500 6.440 ;
+      RECT 31.675 4.400 37.325 4.640 ;
+      RECT 31.725 6.680 37.275 7.120 ;
+      RECT 32.300 4.875 33.000 6.430 ;
+      RECT 34.150 4.875 34.850 6.430 ;
+      RECT 36.000 4.875 36.700 6.430 ;
+      RECT 41.175 4.400 43.125 4.640 ;
+      RECT 41.225 6.670 43.075 6.910 ;
+      RECT 41.800 4.875 42.500 6.430 ;
       RECT 42.860 0.770 43.120 1.230 ;
       RECT 45.000 0.770 45.300 1.730 ;
-      RECT 46.975 4.410 50.775 4.650 ;
-      RECT 47.025 6.690 50.725 7.130 ;
-      RECT 47.600 4.885 48.300 6.440 ;
+      RECT 46.975 4.400 50.775 4.640 ;
+      RECT 47.025 6.680 50.725 7.120 ;
+      RECT 47.600 4.875 48.300 6.430 ;
       RECT 48.360 0.770 48.660 1.730 ;
-      RECT 49.450 4.885 50.150 6.440 ;
+      RECT 49.450 4.875 50.150 6.430 ;
       RECT 52.680 9.980 53.480 10.740 ;
     LAYER Metal2 ;
-      RECT 0.280 4.885 6.675 6.440 ;
+      RECT 0.280 4.875 6.675 6.430 ;
       RECT 0.280 9.980 1.080 10.740 ;
-      RECT 4.400 6.690 5.440 7.130 ;
+      RECT 4.400 6.680 5.440 7.120 ;
       RECT 4.940 0.770 5.240 1.730 ;
-      RECT 5.625 4.405 8.160 4.645 ;
-      RECT 8.160 0.770 8.600 6.680 ;
-      RECT 8.160 6.680 12.475 7.130 ;
+      RECT 5.625 4.395 8.160 4.635 ;
+      RECT 8.160 0.770 8.600 6.670 ;
+      RECT 8.160 6.670 12.475 7.120 ;
       RECT 9.250 0.770 9.810 3.240 ;
-      RECT 10.575 4.405 12.525 4.645 ;
-      RECT 10.625 4.885 12.750 6.440 ;
-      RECT 11.130 0.770 11.390 4.405 ;
-      RECT 12.750 4.885 13.250 7.130 ;
-      RECT 13.250 6.690 27.775 7.130 ;
+      RECT 10.575 4.395 12.525 4.635 ;
+      RECT 10.625 4.875 12.750 6.430 ;
+      RECT 11.130 0.770 11.390 4.395 ;
+      RECT 12.750 4.875 13.250 7.120 ;
+      RECT 13.250 6.680 27.775 7.120 ;
       RECT 14.260 0.770 15.040 1.450 ;
-      RECT 16.425 4.885 37.275 6.440 ;
-      RECT 17.755 4.405 18.055 4.645 ;
-      RECT 18.495 4.405 18.795 4.645 ;
+      RECT 16.425 4.875 37.275 6.430 ;
+      RECT 17.755 4.395 18.055 4.635 ;
+      RECT 18.495 4.395 18.795 4.635 ;
       RECT 22.240 8.100 23.040 10.740 ;
-      RECT 25.405 4.405 25.705 4.645 ;
-      RECT 26.145 4.405 26.445 4.645 ;
-      RECT 29.300 0.770 29.740 4.885 ;
+      RECT 25.405 4.395 25.705 4.635 ;
+      RECT 26.145 4.395 26.445 4.635 ;
+      RECT 29.300 0.770 29.740 4.875 ;
       RECT 30.200 0.770 30.760 1.230 ;
       RECT 30.500 9.980 31.540 10.740 ;
-      RECT 31.725 6.690 40.350 7.130 ;
+      RECT 31.725 6.680 40.350 7.120 ;
       RECT 33.750 1.740 34.550 2.040 ;
-      RECT 33.750 4.405 34.550 4.645 ;
-      RECT 34.000 2.040 34.300 4.405 ;
-      RECT 40.350 4.885 40.850 7.130 ;
-      RECT 40.850 4.885 43.075 6.440 ;
-      RECT 41.175 4.405 43.125 4.645 ;
-      RECT 41.225 6.680 45.440 7.130 ;
-      RECT 42.860 0.770 43.120 4.405 ;
-      RECT 45.000 0.770 45.440 6.680 ;
-      RECT 45.440 4.405 48.075 4.645 ;
-      RECT 47.025 4.885 53.480 6.440 ;
-      RECT 48.000 6.690 49.040 7.130 ;
+      RECT 33.750 4.395 34.550 4.635 ;
+      RECT 34.000 2.040 34.300 4.395 ;
+      RECT 40.350 4.875 40.850 7.120 ;
+      RECT 40.850 4.875 43.075 6.430 ;
+      RECT 41.175 4.395 43.125 4.635 ;
+      RECT 41.225 6.670 45.440 7.120 ;
+      RECT 42.860 0.770 43.120 4.395 ;
+      RECT 45.000 0.770 45.440 6.670 ;
+      RECT 45.440 4.395 48.075 4.635 ;
+      RECT 47.025 4.875 53.480 6.430 ;
+      RECT 48.000 6.680 49.040 7.120 ;
       RECT 48.360 0.770 48.660 1.730 ;
       RECT 52.680 9.980 53.480 10.740 ;
     LAYER Metal3 ;
-      RECT 4.400 6.690 5.440 7.130 ;
+      RECT 4.400 6.680 5.440 7.120 ;
       RECT 4.940 0.770 5.240 1.730 ;
       RECT 9.250 2.360 9.810 3.240 ;
       RECT 10.575 4.200 43.125 4.650 ;
@@ -183,7 +183,7 @@ MACRO jq_eclor2_1
       RECT 30.200 0.770 30.760 1.230 ;
       RECT 30.500 9.980 31.540 10.740 ;
       RECT 33.750 1.740 34.550 2.040 ;
-      RECT 48.000 6.690 49.040 7.130 ;
+      RECT 48.000 6.680 49.040 7.120 ;
       RECT 48.360 0.770 48.660 1.730 ;
     LAYER Metal4 ;
       RECT 4.400 0.770 5.440 10.880 ;

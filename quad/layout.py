@@ -24,6 +24,11 @@ VIAS = {
     "M5": (125, 0.42, 0.42, 0.10, 0.42),
     "TM1": (133, 0.90, 1.06, 0.50, 0.50),
 }
+# Least enclosure of each cut on every side, below and above: Metal1 0.01 um (V1.c), other metals 0.005 um
+# (Vn.c below, Mn.c above), Metal5 and TopMetal1 round TopVia1 (TV1.c, TV1.d), TopMetal1 and TopMetal2 round
+# TopVia2 (TV2.c, TV2.d). The 0.05 um of VIAS is the end-of-line enclosure, needed on two opposite sides only
+ROUND = {"M1": (0.01, 0.005), "M2": (0.005, 0.005), "M3": (0.005, 0.005), "M4": (0.005, 0.005),
+         "M5": (0.10, 0.42), "TM1": (0.50, 0.50)}
 MIN_WIDTH = {"M1": 0.16, "M2": 0.2, "M3": 0.2, "M4": 0.2, "M5": 0.2, "TM1": 1.64, "TM2": 2.0}
 BOUNDARY = (189, 0)
 
@@ -73,6 +78,29 @@ def snap(value):
     return round(value * 200) / 200
 
 
+def cut_boxes(lower, x1, y1, x2, y2):
+    """The cuts above metal `lower` that fill a box: as many as fit inside its enclosures, one at least."""
+    _, size, space, below, above = VIAS[lower]
+    margin = max(below, above)
+    pitch = size + space
+    count_x = max(1, int((x2 - x1 - 2 * margin + space) / pitch + 1e-6))
+    count_y = max(1, int((y2 - y1 - 2 * margin + space) / pitch + 1e-6))
+    start_x = (x1 + x2) / 2 - (count_x * pitch - space) / 2
+    start_y = (y1 + y2) / 2 - (count_y * pitch - space) / 2
+    return [(start_x + i * pitch, start_y + j * pitch, start_x + i * pitch + size, start_y + j * pitch + size)
+            for i in range(count_x) for j in range(count_y)]
+
+
+def cover(metal, lower, enclosure, x1, y1, x2, y2):
+    """Grow a metal box [x1, y1, x2, y2] to cover the cuts above `lower` in a box, with an enclosure."""
+    # The cuts are drawn on the grid (Drawing.box), and the enclosures are on it too
+    cuts = [[snap(value) for value in cut] for cut in cut_boxes(lower, x1, y1, x2, y2)]
+    return [min(metal[0], snap(min(cut[0] for cut in cuts) - enclosure)),
+            min(metal[1], snap(min(cut[1] for cut in cuts) - enclosure)),
+            max(metal[2], snap(max(cut[2] for cut in cuts) + enclosure)),
+            max(metal[3], snap(max(cut[3] for cut in cuts) + enclosure))]
+
+
 class Drawing:
     def __init__(self, name, width, height, offset=0.0):
         self.layout = pya.Layout()
@@ -106,26 +134,32 @@ class Drawing:
         return Device(self, cell, trans)
 
     def vias(self, lower, x1, y1, x2, y2):
-        """Fill a box with one cut layer above metal `lower`, keeping its enclosures."""
-        cut, size, space, below, above = VIAS[lower]
-        margin = max(below, above)
-        pitch = size + space
-        count_x = max(1, int((x2 - x1 - 2 * margin + space) / pitch + 1e-6))
-        count_y = max(1, int((y2 - y1 - 2 * margin + space) / pitch + 1e-6))
-        start_x = (x1 + x2) / 2 - (count_x * pitch - space) / 2
-        start_y = (y1 + y2) / 2 - (count_y * pitch - space) / 2
-        for i in range(count_x):
-            for j in range(count_y):
-                x, y = start_x + i * pitch, start_y + j * pitch
-                self.box((cut, 0), x, y, x + size, y + size)
+        """Fill a box with one cut layer above metal `lower`, keeping its enclosures.
+
+        A box too small for the enclosures still gets one cut at its centre, which the
+        caller's metal must then cover (stack does).
+        """
+        cut = VIAS[lower][0]
+        for box in cut_boxes(lower, x1, y1, x2, y2):
+            self.box((cut, 0), *box)
 
     def stack(self, lower, upper, x1, y1, x2, y2):
-        """Metal and vias from layer `lower` up to `upper` over one box."""
+        """Metal and vias from layer `lower` up to `upper` over one box.
+
+        Each metal is at least its minimum width and covers the cuts below and above it
+        with their enclosures, so a TopVia1 (0.42 um) over a narrow box sits inside its
+        Metal5 with 0.10 um all round (TV1.c).
+        """
         first, last = ORDER.index(lower), ORDER.index(upper)
         for index in range(first, last + 1):
             name = ORDER[index]
             grow = max(0.0, (MIN_WIDTH[name] - (x2 - x1)) / 2), max(0.0, (MIN_WIDTH[name] - (y2 - y1)) / 2)
-            self.box(name, x1 - grow[0], y1 - grow[1], x2 + grow[0], y2 + grow[1])
+            metal = [x1 - grow[0], y1 - grow[1], x2 + grow[0], y2 + grow[1]]
+            if index > first:
+                metal = cover(metal, ORDER[index - 1], ROUND[ORDER[index - 1]][1], x1, y1, x2, y2)
+            if index < last:
+                metal = cover(metal, name, ROUND[name][0], x1, y1, x2, y2)
+            self.box(name, *metal)
             if index < last:
                 self.vias(name, x1, y1, x2, y2)
 

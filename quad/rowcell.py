@@ -8,7 +8,7 @@ import pya
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from quad.layout import Drawing  # noqa: E402
 from quad.rowplan import (EMITTER_PITCH, RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, TRANS_FROM_SIDE,  # noqa: E402
-                          TRANS_GAP, TRANS_LEFT, TRANS_RIGHT, cell_tracks)
+                          TRANS_GAP, TRANS_LEFT, TRANS_RIGHT, cell_tracks, snap_down)
 
 ACTIV, CONT, PSD, NWELL, TRANS = (1, 0), (6, 0), (14, 0), (31, 0), (26, 0)
 
@@ -28,6 +28,9 @@ DEVICE_GAP = 0.35
 
 # Inner metal keeps half the widest metal space from the sides, so mirrored neighbours never meet
 SIDE_MARGIN = 0.12
+
+# Metal1 beside a line wider than 0.3 um, such as a 0.44 um rail, over a run of more than 1 um (M1.e)
+WIDE_M1_SPACE = 0.22
 
 # A poly resistor's EXTBlock reaches 0.61 um past its body along its length and 0.2 um across it
 RESISTOR_END, RESISTOR_SIDE = 0.61, 0.2
@@ -65,16 +68,33 @@ class RowCell(Drawing):
         self.devices.append(device)
         return device
 
-    def npn(self, x, row=1, count=1, mirror=False):
-        """An npn13G2 with its emitter centred in a row, so its Metal1 keeps clear of both rails."""
-        return self.place("npn13G2", {"Nx": count}, x, self.row_centre(row), mirror=mirror)
+    def emitter_height(self, counts, row=1):
+        """Where the emitters of npn13G2 devices of these counts stand in a row: at the row's centre,
+        or as little lower as keeps every collector strip 0.22 um from the rail above (M1.e).
+
+        From Nx = 2 the collector strip is 0.44 um tall and reaches 1.46 um over the emitter,
+        0.21 um from the rail at the row's centre, so such a row stands 0.01 um lower.
+        """
+        low, high = (row * ROW_HEIGHT + RAIL_WIDTH / 2, (row + 1) * ROW_HEIGHT - RAIL_WIDTH / 2)
+        below = max(-npn_metal1(count)[0] for count in counts)
+        above = max(npn_metal1(count)[1] for count in counts)
+        y = min(self.row_centre(row), snap_down(high - WIDE_M1_SPACE - above))
+        if y - below - low < WIDE_M1_SPACE - 1e-6:
+            raise SystemExit(f"{self.name}: npn13G2 of Nx {counts} has no room for its Metal1 between the rails of row {row}")
+        return y
+
+    def npn(self, x, row=1, count=1, y=None):
+        """An npn13G2 in a row, its Metal1 clear of both rails (emitter_height gives y when none is given)."""
+        y = self.emitter_height([count], row) if y is None else y
+        return self.place("npn13G2", {"Nx": count}, x, y)
 
     def npn_row(self, counts, row=1):
-        """npn13G2 devices side by side from the left side, each pair sharing one substrate ring."""
+        """npn13G2 devices side by side from the left side at one height, each pair sharing one substrate ring."""
         devices, left = [], TRANS_FROM_SIDE
+        y = self.emitter_height(counts, row)
         for count in counts:
             x = left + TRANS_LEFT
-            devices.append(self.npn(x, row, count))
+            devices.append(self.npn(x, row, count, y))
             left = x + (count - 1) * EMITTER_PITCH + TRANS_RIGHT + TRANS_GAP
         return devices
 
@@ -236,6 +256,25 @@ class RowCell(Drawing):
     def write(self, path):
         self.finish()
         super().write(path)
+
+
+_NPN_METAL1 = {}
+
+
+def npn_metal1(count):
+    """The lowest and highest Metal1 of an npn13G2 of Nx = count, from its emitter's centre, in um."""
+    if count not in _NPN_METAL1:
+        scratch = pya.Layout()
+        scratch.technology_name = "sg13g2"
+        scratch.dbu = 0.001
+        cell = scratch.create_cell("npn13G2", "SG13_dev", {"Nx": count})
+        if cell is None:
+            raise SystemExit("SG13_dev has no PCell npn13G2")
+        box = cell.dbbox_per_layer(scratch.layer(8, 0))
+        if box.empty():
+            raise SystemExit(f"npn13G2 of Nx {count} draws no Metal1")
+        _NPN_METAL1[count] = (round(box.bottom, 6), round(box.top, 6))
+    return _NPN_METAL1[count]
 
 
 def npn_pins(device):

@@ -361,3 +361,53 @@ def test_row_cell_is_as_narrow_as_its_npn_row(cell):
     assert len(trans) == len(npn_counts(cell))
     assert trans[0].left == pytest.approx(1.45) and width - trans[-1].right >= 1.45 - 1e-6
     assert all(second.left - first.right == pytest.approx(0.9) for first, second in zip(trans, trans[1:]))
+
+
+def npn_metal1(layout, top):
+    """Each npn13G2 instance's Metal1 box in the cell, with its emitter's height and Nx."""
+    found = []
+    for instance in top.each_inst():
+        cell = layout.cell(instance.cell_index)
+        if not cell.is_proxy() or "npn13G2" not in cell.name:
+            continue
+        box = cell.dbbox_per_layer(layout.layer(8, 0)).transformed(instance.dcplx_trans)
+        found.append((box, round(instance.dcplx_trans.disp.y, 3), cell.pcell_parameters_by_name()["Nx"]))
+    return found
+
+
+@pytest.mark.parametrize("cell", ["jq_eclbuf_1", "jq_eclor2_1"])
+def test_collector_strips_keep_clear_of_the_rail_above(cell):
+    """M1.e: from Nx = 2 the collector strip is 0.44 um tall, so the row stands 0.01 um under the row's centre."""
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
+    assert gds.is_file(), f"{gds} is not built; run make row-layouts"
+    layout = db.Layout()
+    layout.read(str(gds))
+    devices = npn_metal1(layout, layout.cell(cell))
+    assert len(devices) == len(npn_counts(cell))
+    rail_below, rail_above = ROW_HEIGHT + 0.22, 2 * ROW_HEIGHT - 0.22
+    for box, y, count in devices:
+        print(f"Nx={count} emitter at {y:g} um, Metal1 {box.bottom:g} to {box.top:g} um")
+        assert y == pytest.approx(5.66)
+        assert round(rail_above - box.top, 3) >= 0.22 and round(box.bottom - rail_below, 3) >= 0.22
+    assert min(round(rail_above - box.top, 3) for box, _, _ in devices) == pytest.approx(0.22)
+
+
+def test_npn_of_one_emitter_stays_at_the_centre(rowtest):
+    layout, cell = rowtest
+    [(box, y, count)] = npn_metal1(layout, cell)
+    assert count == 1 and y == pytest.approx(5.67)
+    assert round(2 * ROW_HEIGHT - 0.22 - box.top, 3) == pytest.approx(0.42)
+
+
+@pytest.mark.parametrize("reach, fits", [((-1.44, 1.46), True), ((-1.445, 1.46), False), ((-1.8, 1.8), False)])
+def test_npn_without_room_between_the_rails_stops_the_layout(tmp_path, reach, fits):
+    """A made-up device whose base strip would come 0.215 um from the rail below is refused, one at 0.22 um is not."""
+    body = ['import quad.rowcell', f'quad.rowcell._NPN_METAL1[9] = {reach!r}',
+            'cell = RowCell("jq_scratch", 17)', 'print("emitter at", cell.emitter_height([9]))']
+    result = klayout(write_script(tmp_path, body), tmp_path)
+    print(result.stdout + result.stderr)
+    assert (result.returncode == 0) == fits
+    if fits:
+        assert "emitter at 5.66" in result.stdout
+    else:
+        assert "no room for its Metal1 between the rails of row 1" in result.stdout + result.stderr

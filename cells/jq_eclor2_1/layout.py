@@ -13,7 +13,7 @@ NAME = "jq_eclor2_1"
 # npn13G2 from left to right: QFY, KN, QA, QB, QR, KR, QFX
 COUNTS = [2, 1, 2, 2, 3, 1, 2]
 
-# Resistor bands: under the npn row 0.35 um over the VSS tie, and over it 0.31 um from the npn's pSD (EXTB.c)
+# Resistor bands: under the npn row 0.35 um over the VSS tie, and over it 0.32 um from the npn's pSD (EXTB.c, 0.31 um)
 LOWER = 0.55
 UPPER = 9.76
 SIDE = 0.4
