@@ -728,7 +728,7 @@ jq_eclbuf_1 and jq_eclor2_1 stand in the kit's 3.78 um standard-cell rows beside
 
 An ECL output swings either side of VR05, at its own cell's VCC, and every level must stay 80 mV from VR05. Drive an ECL input only from an ECL output (a QDEC2 output or another ECL row cell), never from a kit tie cell, because a tie puts more than the base-emitter breakdown across the input transistor.
 
-The table compares the cells with the kit's sg13g2_buf_1 and sg13g2_or2_1 at the same corner and load: four inputs of the same cell plus 20 fF, driven with 80 ps edges. The ECL figures are from the extracted cells in the sign-off run ``signoff run signoff/rowcells.toml`` of 2026-12-21, and the kit's from ``make kit-compare`` of 2026-12-21, which simulates the kit's own SPICE netlists (no wiring parasitics). An ECL delay runs from VR05 to VR05, a CMOS delay from half VDD to half VDD, and each is the worst edge and input. An ECL cell draws its current whatever it does, so its power is VCC times its worst VCC current, while a CMOS cell draws energy only when it switches. The last column is the output rate at which the kit's cell would draw as much power as the ECL cell.
+The table compares the cells with the kit's sg13g2_buf_1 and sg13g2_or2_1 at the same corner and load: four inputs of the same cell plus 20 fF, driven with 80 ps edges. The ECL figures are from the extracted cells in the sign-off run ``signoff run signoff/rowcells.toml`` of 2026-12-21, the delays at ss from the one in CI of commit 136dc76 on 2026-12-24, and the kit's from ``make kit-compare`` of 2026-12-21, which simulates the kit's own SPICE netlists (no wiring parasitics). An ECL delay runs from VR05 to VR05, a CMOS delay from half VDD to half VDD, and each is the worst edge and input. An ECL cell draws its current whatever it does, so its power is VCC times its worst VCC current, while a CMOS cell draws energy only when it switches. The last column is the output rate at which the kit's cell would draw as much power as the ECL cell.
 
 .. list-table:: Row cells against the kit's cells
    :header-rows: 1
@@ -750,7 +750,7 @@ The table compares the cells with the kit's sg13g2_buf_1 and sg13g2_or2_1 at the
      - 104 G transitions/s
    * - jq_eclor2_1
      - 53.76 x 11.34 um (609.6 um²)
-     - 28.6 / 38.7 ps
+     - 28.6 / 38.6 ps
      - 4.01 / 3.02 mW
      -
    * - sg13g2_or2_1

@@ -3,7 +3,7 @@ ECL row cells
 
 jq_eclbuf_1 and jq_eclor2_1 are ECL gates for the kit's 3.78 um standard-cell rows. Each compares its inputs with VR05 in a current switch, restores the result on a collector load and drives its outputs through emitter followers, so a gate regenerates the binary ECL levels (VR05 plus and minus 0.1 V) that QDEC2 and the other row cells read. Both cells need only VCC, VEE and VR05. VDD and VSS are the kit's Metal1 rails, and VSS is also the substrate of every device.
 
-Both cells are drawn in xschem (cells/jq_eclbuf_1, cells/jq_eclor2_1) and laid out on the row template (see the Row template document). Each table gives the pre-layout figure, from the schematic netlist, beside the post-layout one, from the extracted netlist in the sign-off run ``signoff run signoff/rowcells.toml`` of 2026-12-21, which ended in SIGNOFF OPEN.
+Both cells are drawn in xschem (cells/jq_eclbuf_1, cells/jq_eclor2_1) and laid out on the row template (see the Row template document). Each table gives the pre-layout figure, from the schematic netlist, beside the post-layout one, from the extracted netlist in the sign-off run ``signoff run signoff/rowcells.toml`` of 2026-12-21, which ended in SIGNOFF OPEN. The post-layout delays at ss and the wiring capacitance come from the sign-off run in CI of commit 136dc76 on 2026-12-24, on the layout with the npn rows at their present height (see the Row template document). That run, which also ended in SIGNOFF OPEN, gave the same swing, margin and OR current at tt and ss, the same margin at hot and cold and the same delays at tt as the run of 2026-12-21.
 
 Pins
 ----
@@ -152,7 +152,7 @@ The resistors fit in two bands along the rows, so they add no width:
    * - VR05
      - Metal4 bar under QR's base, from the lower VR05 track
 
-Every resistor head that carries more than 0.4 mA (the tail, the loads and the pull-downs) has at least two Via1 cuts. The wiring capacitance that the sign-off run extracted is 95.0 fF for the buffer and 138.6 fF for the OR, most of it between the tracks. The signal nets carry little of it: 2.9 fF on X and Y and 1.3 fF on A and B.
+Every resistor head that carries more than 0.4 mA (the tail, the loads and the pull-downs) has at least two Via1 cuts. The wiring capacitance that the sign-off run extracted is 94.9 fF for the buffer and 138.4 fF for the OR, most of it between the tracks. The signal nets carry little of it: 2.9 fF on X and Y and 1.3 fF on A and B.
 
 Levels and current
 ------------------
@@ -274,8 +274,8 @@ The bench row_tran drives A (and B, with the other input held 0.1 V under VR05) 
      - 21.2 / 23.32 ps (X rising)
      - 26.3 / 28.61 ps (A or B to X, X rising)
    * - ss
-     - 24.4 / 29.76 ps (X falling)
-     - 33.3 / 38.65 ps (A or B to Y, Y falling)
+     - 24.4 / 29.75 ps (X falling)
+     - 33.3 / 38.63 ps (A or B to Y, Y falling)
    * - ff
      - 20.0 ps / not run
      - 24.0 ps / not run
