@@ -91,10 +91,10 @@ def cut_boxes(lower, x1, y1, x2, y2):
             for i in range(count_x) for j in range(count_y)]
 
 
-def cover(metal, lower, enclosure, x1, y1, x2, y2):
-    """Grow a metal box [x1, y1, x2, y2] to cover the cuts above `lower` in a box, with an enclosure."""
+def cover(metal, cuts, enclosure):
+    """Grow a metal box [x1, y1, x2, y2] to cover cut boxes with an enclosure."""
     # The cuts are drawn on the grid (Drawing.box), and the enclosures are on it too
-    cuts = [[snap(value) for value in cut] for cut in cut_boxes(lower, x1, y1, x2, y2)]
+    cuts = [[snap(value) for value in cut] for cut in cuts]
     return [min(metal[0], snap(min(cut[0] for cut in cuts) - enclosure)),
             min(metal[1], snap(min(cut[1] for cut in cuts) - enclosure)),
             max(metal[2], snap(max(cut[2] for cut in cuts) + enclosure)),
@@ -151,17 +151,19 @@ class Drawing:
         Metal5 with 0.10 um all round (TV1.c).
         """
         first, last = ORDER.index(lower), ORDER.index(upper)
+        cuts = {ORDER[index]: cut_boxes(ORDER[index], x1, y1, x2, y2) for index in range(first, last)}
         for index in range(first, last + 1):
             name = ORDER[index]
             grow = max(0.0, (MIN_WIDTH[name] - (x2 - x1)) / 2), max(0.0, (MIN_WIDTH[name] - (y2 - y1)) / 2)
             metal = [x1 - grow[0], y1 - grow[1], x2 + grow[0], y2 + grow[1]]
             if index > first:
-                metal = cover(metal, ORDER[index - 1], ROUND[ORDER[index - 1]][1], x1, y1, x2, y2)
+                below = ORDER[index - 1]
+                metal = cover(metal, cuts[below], ROUND[below][1])
             if index < last:
-                metal = cover(metal, name, ROUND[name][0], x1, y1, x2, y2)
+                metal = cover(metal, cuts[name], ROUND[name][0])
             self.box(name, *metal)
-            if index < last:
-                self.vias(name, x1, y1, x2, y2)
+            for cut in cuts.get(name, []):
+                self.box((VIAS[name][0], 0), *cut)
 
     def pin(self, name, key, x1, y1, x2, y2):
         number = METAL[key]

@@ -342,13 +342,18 @@ def npn_counts(cell):
     return counts
 
 
-@pytest.mark.parametrize("cell", ["jq_eclbuf_1", "jq_eclor2_1"])
-def test_row_cell_is_as_narrow_as_its_npn_row(cell):
+def built(cell):
+    """A row cell's layout from build/gds and its top cell."""
     gds = ROOT / "build" / "gds" / f"{cell}.gds"
     assert gds.is_file(), f"{gds} is not built; run make row-layouts"
     layout = db.Layout()
     layout.read(str(gds))
-    top = layout.cell(cell)
+    return layout, layout.cell(cell)
+
+
+@pytest.mark.parametrize("cell", ["jq_eclbuf_1", "jq_eclor2_1"])
+def test_row_cell_is_as_narrow_as_its_npn_row(cell):
+    layout, top = built(cell)
     width = top.dbbox_per_layer(layout.layer(189, 0)).width()
     needed = rowplan.npn_row_width(npn_counts(cell))
     print(f"{cell}: {width:g} um wide, its npn row needs {needed:g} um")
@@ -363,7 +368,7 @@ def test_row_cell_is_as_narrow_as_its_npn_row(cell):
     assert all(second.left - first.right == pytest.approx(0.9) for first, second in zip(trans, trans[1:]))
 
 
-def npn_metal1(layout, top):
+def placed_npns(layout, top):
     """Each npn13G2 instance's Metal1 box in the cell, with its emitter's height and Nx."""
     found = []
     for instance in top.each_inst():
@@ -378,11 +383,7 @@ def npn_metal1(layout, top):
 @pytest.mark.parametrize("cell", ["jq_eclbuf_1", "jq_eclor2_1"])
 def test_collector_strips_keep_clear_of_the_rail_above(cell):
     """M1.e: from Nx = 2 the collector strip is 0.44 um tall, so the row stands 0.01 um under the row's centre."""
-    gds = ROOT / "build" / "gds" / f"{cell}.gds"
-    assert gds.is_file(), f"{gds} is not built; run make row-layouts"
-    layout = db.Layout()
-    layout.read(str(gds))
-    devices = npn_metal1(layout, layout.cell(cell))
+    devices = placed_npns(*built(cell))
     assert len(devices) == len(npn_counts(cell))
     rail_below, rail_above = ROW_HEIGHT + 0.22, 2 * ROW_HEIGHT - 0.22
     for box, y, count in devices:
@@ -394,7 +395,7 @@ def test_collector_strips_keep_clear_of_the_rail_above(cell):
 
 def test_npn_of_one_emitter_stays_at_the_centre(rowtest):
     layout, cell = rowtest
-    [(box, y, count)] = npn_metal1(layout, cell)
+    [(box, y, count)] = placed_npns(layout, cell)
     assert count == 1 and y == pytest.approx(5.67)
     assert round(2 * ROW_HEIGHT - 0.22 - box.top, 3) == pytest.approx(0.42)
 
